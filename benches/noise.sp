@@ -1,0 +1,91 @@
+* heskim output noise estimate at 500 nA background and 500 nA signal
+
+* ngspice has no periodic noise analysis and its devices are silent in transient,
+* so this is an estimate: .noise at the memorise and integrate operating points,
+* and measure/noise.py integrates the spectra and adds sampled kT/C.
+
+.include channel.inc
+.include skim_setting.inc
+
+* phase inputs, memorise first
+vl_en L_EN 0 {vddd}
+vl_rst L_RST 0 0
+vl_mem L_MEM 0 {vddd}
+vl_sub L_SUB 0 0
+vl_ka L_KA 0 0
+vl_smp L_SMP 0 0
+vl_dump L_DUMP 0 0
+vl_tsel L_TSEL 0 0
+
+* background only while memorising; the signal joins for integration
+.param background=500n signal=500n
+idetector DET 0 dc {background} ac 1
+vcurrent_value IDV 0 {background+signal}
+xsetting SET VDD skim_setting target={background/2}
+bskim VDD SKIMS v = v(SET)
+
+* VINT held mid-range; its current is read through a 1 V/A transresistance
+vsense xdut.vint VHOLD 0
+vhold VHOLD 0 1.6
+hsense NSENSE 0 vsense 1
+
+* held nodes: the memory gate is left free while memorising and tied to its
+* memorised level for integration, the hold node is tied throughout. A held node
+* makes no noise of its own, and a large resistor would let switch leakage move it.
+vmemory_level MEMLEVEL 0 0
+rmemory_level MEMLEVEL xdut.xmemory.mg 1t
+vhold_level HOLDLEVEL 0 1.6
+rhold_level HOLDLEVEL xdut.xintegrator.hold 1
+btemperature TEMPV 0 v = temper
+
+.control
+set num_threads=1
+
+* memorise: gate noise of the memory, sampled when MEM opens
+* Sweeps stop at 100 MHz. Above about 250 MHz the kit's negative noise of the fully-on
+* MEM switch makes the sum negative, and the memory loop's band ends near 1 MHz.
+op
+let vddd_level = v(vddd)
+let memory_gate = v(xdut.xmemory.mg)
+let memory_gm = @m.xdut.xmemory.xmem.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let temp_c = v(tempv)
+let integrate_current = v(idv)
+print memory_gate memory_gm temp_c
+noise v(xdut.xmemory.mg) idetector dec 20 10 100meg
+setplot noise1
+wrdata memorise.txt onoise_spectrum
+
+* integrate: memory held, keep-alive and return on, signal present
+setplot op1
+alter vl_mem dc = 0
+alter vl_dump dc = vddd_level
+alter vl_sub dc = vddd_level
+alter vl_ka dc = vddd_level
+alter idetector dc = integrate_current
+alter vmemory_level dc = memory_gate
+alter rmemory_level = 1
+op
+let x1_current_na = 1e9 * i(vsense)
+let follower_out_low = v(out)
+print x1_current_na follower_out_low
+noise v(nsense) idetector dec 20 10 100meg
+setplot noise3
+wrdata integrate.txt onoise_spectrum
+noise v(out) idetector dec 20 10 100meg
+setplot noise5
+wrdata follower.txt onoise_spectrum
+
+* follower gain from a second operating point of the hold node, 0.1 V up
+alter vhold_level dc = 1.7
+op
+let follower_out_high = v(out)
+print follower_out_high
+
+* nominal capacitances, the 10 us window, and the delay from h9 to mid-integration
+let window_s = 10u
+let cint_f = 3.3p
+let chold_f = 0.3p
+let cmem_f = 1p
+let hold_delay_s = 6.5u
+print window_s cint_f chold_f cmem_f hold_delay_s
+.endc

@@ -1,0 +1,3 @@
+* heskim residual background
+
+.include residual.inc

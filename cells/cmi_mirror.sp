@@ -1,0 +1,39 @@
+* cmi_mirror
+
+.subckt cmi_mirror ND X1 X5 PB VDD VSS
+
+* gate drive
+* The gate line is driven by a PMOS follower from ND, not by the input current,
+* so a 10:1 current step no longer has to swing 0.45 pF of gates from the input.
+xpull G PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ 40 units of W/L, about 1 uA of follower bias
+xrshift G VC VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.3 V at 1 uA puts the cascode gates below the unit gates
+xcshift G VC sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF bypass, so the follower moves the unit gates directly
+xfollow VSS ND VC VC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ own well on VC, Vsg near 1 V keeps ND above 1.3 V
+xcnd ND VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, dominant pole of the gate-drive loop
+
+* diode side
+xm0 A0 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ 30 um2 a unit, 1% sigma and 0.5 V overdrive at 250 nA
+xc0 ND VC A0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ 40x the unit W/L, so its Vsg sits below the unit's
+
+* x1 output
+xm1 A1 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xc1 X1 VC A1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
+
+* x5 output
+xm2 A2 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xc2 X5 VC A2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
+xm3 A3 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xc3 X5 VC A3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
+xm4 A4 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xc4 X5 VC A4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
+xm5 A5 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xc5 X5 VC A5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
+xm6 A6 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xc6 X5 VC A6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
+
+* wiring
+cg G VDD 20f $ gate line across seven units
+cvc VC VSS 20f $ cascode gate line
+cx5 X5 VSS 10f $ route to the memory
+
+.ends cmi_mirror

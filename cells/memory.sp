@@ -1,0 +1,39 @@
+* memory
+
+.subckt memory X5 SUBOUT MEM5 MEMB5 DUMP5 DUMPB5 SUB5 SUBB5 NB NC VDD VSS
+
+* memory transistor and cascode
+* The second cascode keeps the first below 1.5 V drain-source while M sits near
+* SUBOUT, because impact ionization at 3 V and more adds up to 0.5 % to the held current.
+xmem D MG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9 $ 0.5 V overdrive at 2.5 uA, so it stays saturated with D near 0.6 V
+xcas K VC D VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ wide, so its Vdsat stays small at 2.5 uA
+xshd M VS K VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ small, so the swing of K barely moves VS
+xcm MG VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF hold capacitor
+
+* sampling switch and dummies
+xsn M MEM5 MG VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ twice the minimum width, so the dummy can be half
+xsp M MEMB5 MG VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ complementary charge
+xdn MG MEMB5 MG VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ half-size dummy
+xdp MG MEM5 MG VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ half-size dummy
+
+* x5 steering
+xsx X5 DUMPB5 M VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ X5 below 2 V, so an nfet alone conducts
+xsd X5 DUMP5 DMP VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ same as the memory side
+xdd DMP DMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9 $ copy of the memory transistor, so X5 keeps its level
+
+* sub switch
+xsubn M SUB5 SUBOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ conducts while SUBOUT is below about 3.5 V
+xsubp M SUBB5 SUBOUT VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ conducts while SUBOUT is above about 1.5 V
+
+* cascode gate bias
+xbsink N1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ unit sink, 25 nA
+xbcas P1 NC N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ unit cascode
+xbdiode P1 P1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ turns the sink into a source
+xbsource VS P1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 25 nA into the diode stack
+xbshield VS VS VC VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ puts VS about 1 V above VC
+xbupper VC VC N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ copy of the cascode
+xblower N2 N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9 $ copy of the memory transistor, so D tracks its gate voltage
+xcbias VC VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds VC against the swing of K
+xcshield VS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds VS against the swing of M
+
+.ends memory
