@@ -21,6 +21,7 @@ vcalibration_value CALV 0 {calibration}
 .control
 set num_threads=1
 save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv)
+save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xreturn.xs5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc6.msky130_fd_pr__pfet_g5v0d10v5[id] v(xdut.xmemory.mg)
 
 * run four frames and read frame 4's sample
 tran 100n 72.2u
@@ -68,6 +69,41 @@ meas tran xin_end find v(xdut.xin) at=$&at_end_2
 meas tran ng_h12 find v(xdut.ng) at=$&t_reset_2
 let xin_settle_mv = 1000 * (xin_h12 - xin_end)
 print xin_settle_mv ng_h12
+
+* currents and nodes of frame 2 that the design review asks for
+let at_h9 = t_reset_2 - 1.5u
+let before_h9 = at_h9 - 20n
+let after_h9 = at_h9 + 200n
+let at_h10 = t_reset_2 - 1u
+let at_h11 = t_reset_2 - 0.5u
+let at_h14 = t_reset_2 + 1u
+let at_middle = t_reset_2 + 5u
+let min_current = abs(@m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id])
+let keepalive_sink = abs(@m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id])
+let keepalive_copy = abs(@m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id])
+let x5_current = abs(@m.xdut.xmirror.xc2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmirror.xc3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmirror.xc4.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmirror.xc5.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmirror.xc6.msky130_fd_pr__pfet_g5v0d10v5[id])
+let return_current = abs(@m.xdut.xreturn.xs5.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran min_h9 find min_current at=$&before_h9
+meas tran x5_h9 find x5_current at=$&before_h9
+meas tran keepalive_sink_a find keepalive_sink at=$&at_middle
+meas tran keepalive_copy_a find keepalive_copy at=$&at_middle
+meas tran return_h9 find return_current at=$&before_h9
+meas tran return_h11 find return_current at=$&at_h11
+meas tran return_h12 find return_current at=$&t_reset_2
+meas tran return_h14 find return_current at=$&at_h14
+meas tran memory_gate_before find v(xdut.xmemory.mg) at=$&before_h9
+meas tran memory_gate_after find v(xdut.xmemory.mg) at=$&after_h9
+let min_h9_na = 1e9 * min_h9
+let x5_h9_na = 1e9 * x5_h9
+let keepalive_sink_na = 1e9 * keepalive_sink_a
+let keepalive_copy_na = 1e9 * keepalive_copy_a
+let return_h9_na = 1e9 * return_h9
+let return_h11_na = 1e9 * return_h11
+let return_h12_na = 1e9 * return_h12
+let return_h14_na = 1e9 * return_h14
+let memory_gate_step_mv = 1000 * (memory_gate_after - memory_gate_before)
+print min_h9_na x5_h9_na keepalive_sink_na keepalive_copy_na
+print return_h9_na return_h11_na return_h12_na return_h14_na memory_gate_step_mv
 
 * residual from frame 2, scaled by the gain that frame 3's known signal shows
 let background_a = v(bgv)[0]

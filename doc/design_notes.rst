@@ -1,0 +1,102 @@
+heskim design notes
+===================
+
+Each note is a failure met while the first cut was built, with its cause and its fix.
+Runs written as ``sim BENCH CORNER`` are ``signoff sim signoff/heskim.toml BENCH --corner
+CORNER`` at the state that the note describes.
+
+Sequencer counted two edges for each clock edge
+-----------------------------------------------
+
+The first channel frame was 8 us long instead of 16 us. The adc_bridge in front of the
+cosimulated sequencer had separate low and high thresholds, so a clock edge passed through
+an unknown state, and Icarus takes both 0 to x and x to 1 as rising edges. The bridge now
+has one threshold at half of VDDD.
+
+A DC sweep cannot run before the transient
+------------------------------------------
+
+The frame benches first found VSKIM by a DC sweep of a replica skim. The transient that
+followed failed with "This VVP simulation has already run and can not be reused": d_cosim
+runs Icarus once in a process, so every analysis after the first sees no logic. A servo
+that found the gate voltage at the operating point was tried next. With its gate free to go
+above VDD, the kit's drain leakage offered a second operating point, and once clamped, the
+integrator wound up. The benches now use a diode-connected replica skim carrying the target
+current (benches/skim_setting.inc). At tt it lands within 1.5 mV of the swept gate voltage
+that gives the target into 0.6 V.
+
+The start-up row read 25 to 35 us
+---------------------------------
+
+The first start-up bench read the bias through unit devices hung on NB and PB. After a
+``uic`` start, these probe devices drifted for tens of microseconds although the bias core
+had settled in about 1 us. The bench now reads the core current as the drop on the core
+resistor, which settles 0.8 to 1.1 us after EN at every corner (``sim startup``). While
+this was traced, the follower load of the integrator was found to put 7 pF on PB as 180
+unit devices. It is now one short device of the same W/L.
+
+Held nodes in the first noise bench
+-----------------------------------
+
+The first noise estimate biased the held memory gate and the hold node through 1 TOhm.
+Switch leakage through that resistor moved the nodes by volts, and the follower gain came
+out at 0.33, which the post-processing refused. Held nodes are now tied directly to their
+levels. Above about 250 MHz the kit's negative noise of the fully-on MEM switch made the
+memorise spectrum negative, so the noise sweeps stop at 100 MHz, well above the memory
+loop's 1 MHz band.
+
+Residual background above its limit
+-----------------------------------
+
+The residual row was missed at tt on the first assembly: 5.7, 7.7, 11.5 and 15.0 nA at
+100 nA, 200 nA, 500 nA and 1 uA (ratios up to 1.93, ``sim residual tt``). Three attempts
+were made, each kept in the design.
+
+Attempt 1, amplifier lead compensation. XIN was still 49 mV high at h12 on 1 uA, because
+the amplifier had 290 kHz of unity gain and NG must move about 140 mV when the 1:5 return
+switches in. The compensation became 0.5 pF with a 1 MOhm zero resistor, which raised the
+crossover at 20 nA from 132 to 200 kHz and the margin from 57 to 69 degrees at tt. XIN at
+h12 fell to 38 mV. Result, ``sim residual tt``: 1.95, 5.84, 12.5 and 18.6 nA, so the row
+was still missed at 200 nA and 500 nA. The rest came from the cmi_mirror gate line: after
+the step at h10 the input current alone had to lift 0.45 pF by 0.46 V, and x1 carried the
+difference into VINT.
+
+Attempt 2, follower gate drive in cmi_mirror. The unit gates are driven by a PMOS follower
+from ND, as the second review suggested. Result, ``sim residual tt``: 2.80, 0.54 and
+-1.10 nA at 100 nA to 500 nA, but 32 nA at 1 uA. At 1 uA, frame 0 memorised while XIN was
+still falling from its power-up level, the next integration over-subtracted beyond the
+keep-alive, MIN was cut off and NG went to ground, and the recovery used up most of the next
+memorise window.
+
+Attempt 3, a floor on NG. A follower in cmi_amplifier holds NG above about 0.8 V, so MIN
+comes back quickly after an over-subtraction. Result: tt 1.77, 0.54, -1.05 and -7.89 nA
+(all met), ss_cold at 100 nA from 36.6 to 1.97 nA. At 1 uA on ss_cold and fs_cold the
+channel still locks into over-subtraction from frame to frame: ratio 1.85 and 1.80, with
+XIN ending integration at 0.76 and 0.74 V. The row stays open with that figure.
+
+Noise estimate above its limit
+------------------------------
+
+The noise bench estimates 3.8 to 5.0 mV against 1.5 mV. The sampled term dominates: during
+memorise the amplifier's input noise appears on XIN, drives current through the detector
+capacitance and MIN, and reaches the memory five times larger through x5. The memory loop
+passes it over about 1 MHz (6.4 uS on 1 pF). Noise slower than the frame is common to the
+sample and the integration, and the estimate removes it with a first-order high-pass at
+24 kHz; that changed the result by under 1 %. No design attempt has been made yet.
+
+Linearity at ff_hot on 4.5 V
+----------------------------
+
+The linearity row is missed only at ff_hot on 4.5 V (1.15 % of full scale). Frame 2, the
+zero-signal frame and the first one read, sits 24 mV below the line through the others. A
+scratch run with the steps one frame later gave 0.12 %, so start-up settling, not the
+signal path, sets this figure.
+
+Kit device effects
+------------------
+
+A pfet_g5v0d10v5 of w=2 l=2 with more than about 1.5 V from drain to body draws tens of nA
+into its drain. A 25 nA unit read through such a cascode gave 117 nA with the drain at
+0.5 V on 5 V (scratch run), so no PMOS cascode of that size carries a large drop here. 5 V cascodes with 3 V or more across them showed up to
+0.8 % of impact-ionization current. memory and mirror_1to5 carry a second, small cascode on a
+fixed level to split the drop.

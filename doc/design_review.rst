@@ -1,0 +1,229 @@
+heskim design review
+====================
+
+The channel plan was read by reviewers who had only the requirements and the plan, and each
+fault below comes with the case that shows it. This table keeps every finding, the fix or the
+reason for none, and the bench or run that covers it. Figures name the run that made them. A
+run written as ``sim BENCH CORNERS`` is ``signoff sim signoff/heskim.toml BENCH --corner CORNERS``
+on the schematics, from the commit that adds this table.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - R1
+     - Zero-background reference frame starves the input loop, and a bench that subtracts a
+       replica keep-alive hides a pedestal that the chip has.
+     - high
+     - No frame runs below 50 nA. A matched keep-alive copy on VINT cancels the pedestal on
+       chip (change A1), so the residual is read from OUT with no subtraction.
+     - Residual bench prints the keep-alive sink and its copy, MIN at h9 and NG at h12.
+       ``sim residual tt`` at 1 uA: sink 49.85 nA, copy 49.85 nA, MIN 498 nA at h9,
+       NG 1.522 V at h12.
+   * - R2
+     - TEST removes the detector shunt that damps the loop.
+     - high
+     - 1 MOhm res_high_po from XIN to VREF in TEST, TESTIN through 0.5 MOhm.
+     - Loop bench prints the margin for the TEST connection with 10 pF on TESTIN.
+       ``sim loop`` at all five corners: TEST connection 82 to 93 degrees at 20 nA and
+       1.5 uA, detector connection 63 to 86 degrees.
+   * - R3
+     - MEM opening and x5 steering share one step.
+     - high
+     - MEM opens at h9, SUB and DUMP move at h10.
+     - Sequencer testbench checks that MEM is never high with DUMP high and has opened
+       before SUB closes (``make sequencer-bench``: 0 failures). Residual bench prints the
+       memory gate across h9: ``sim residual tt`` at 1 uA, +0.25 mV.
+   * - R4
+     - An empty memory cannot be written to 250 nA in 4 us.
+     - high
+     - Benches read frame 2, after two settling frames.
+     - Residual bench prints frames 0 to 3. ``sim residual ss_cold`` at 100 nA:
+       -119, -89, +5.2 and +535 mV (frame 3 carries 200 nA of signal), so frame 2 is
+       settled there. See N3 for a corner where it is not.
+   * - R5
+     - cmi_mirror gate charge against mismatch: a signal step at h12 leaves x1 short.
+     - high
+     - Signal and TEST step at h10. The mirror gate line is now driven by a follower
+       (change A3).
+     - Linearity bench steps the signal at h10; residual bench prints x5 at h9.
+       ``sim linearity``: 0.04 to 0.18 % of full scale at four corners, 1.15 % at ff_hot
+       (N3). ``sim residual tt`` at 1 uA: x5 2507 nA against 5 x 498 nA.
+   * - R6
+     - mirror_1to5 unfed between frames.
+     - high
+     - Cascoded 25 nA trickle on the 1:5 diode.
+     - Residual bench prints the 1:5 output at h9, h11, h12 and h14. ``sim residual tt``
+       at 1 uA: 6.0, 480, 505 and 506 nA, so the output is on its final value by h12.
+       At h9 it is 1 nA above the 5 nA that the trickle should give.
+   * - R7
+     - Noise budget left out the noise that the memory samples.
+     - medium
+     - Budget line added; the noise bench takes the sampled term from a .noise at the
+       memorise bias.
+     - Noise bench prints each term. ``sim noise`` at all corners: sampled 3.8 to 4.9 mV,
+       integrated 0.40 to 0.48 mV, reset and sample kT/C 0.12 to 0.13 mV, follower 0.13
+       to 0.16 mV. The sampled term misses the budget by a factor of eight (N2).
+   * - R8
+     - Level shifter worst case not in any corner.
+     - medium
+     - Corners sf_cold and fs_cold.
+     - Shifter bench: ``sim shifter fs_cold``: delay 0.50 to 1.52 ns, edges 0.22 and
+       0.36 ns into 30 fF.
+   * - R9
+     - PMOS half of the memory switch off, uneven charge split.
+     - medium
+     - MEM edge under 2 ns through the real shifter.
+     - Memory bench with the channel's shifters: ``sim memory ff_hot --at stored=250n``:
+       held current -0.27 %, gate step -0.44 mV.
+   * - R10
+     - CPU budget left out the mismatch row.
+     - medium
+     - 10 s a frame budget, CI near 25 minutes.
+     - CPU time is recorded in the user guide (CPU time section).
+   * - R11
+     - Memory cascode cannot stay saturated from 0.25 to 5 uA.
+     - medium
+     - Range 0.15 to 2.5 uA.
+     - Memory bench prints the cascode's drain-source voltage while memorising.
+       ``sim memory tt,ff_hot --at stored=150n,2.5u``: 181 and 170 mV at 0.15 uA,
+       691 and 731 mV at 2.5 uA.
+   * - R12
+     - XIN settles too slowly before integration.
+     - medium
+     - Keep-alive 50 nA, lead compensation of the amplifier (change A4).
+     - Residual bench prints XIN at h12 against its final value. ``sim residual tt``:
+       3.6 mV at 100 nA, 37 mV at 1 uA. The amplifier change cut it from 49 mV at
+       1 uA, and the residual at tt meets its row.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - C1
+     - The keep-alive pedestal is removed only by the bench, so OUT carries an
+       untrimmed pedestal that moves with res_high_po.
+     - high
+     - Change A1: a matched copy of the keep-alive sink on VINT during integration.
+     - Residual bench reads OUT with no subtraction; see R1.
+   * - C2
+     - The input mirror cannot settle in 1 us before integration.
+     - high
+     - Change A3: PMOS follower gate drive.
+     - Before the change, ``sim residual tt`` gave 12.5 nA at 500 nA and 18.6 nA at 1 uA;
+       after it and change A4, -1.1 and -7.9 nA. In a scratch step test of the mirror alone,
+       a 500 to 50 nA step leaves -31 fC of x1 error after 1 us, against +112 fC before.
+   * - C3
+     - TESTIN cannot deliver a step through 0.5 MOhm with a real tester cable.
+     - medium
+     - None yet. The TEST connection is built as planned, and no TEST frame bench exists.
+     - Listed in the open items (``test_mode_bench``).
+   * - C4
+     - TEST readings do not show the skim, so no coarse-skim setting can be derived.
+     - medium
+     - The sequencer holds SUB open through every second TEST frame, so OUT shows the
+       forced current less the skim (change A6).
+     - Sequencer testbench checks the alternate frames. The tester routine is not built.
+
+Changes made to the plan
+------------------------
+
+Each change was checked against the case that motivated it and the cases it could break.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - ID
+     - Change
+     - Case checked, and result
+   * - A1
+     - Keep-alive copy: two NMOS units with cascodes, switched by KA, sink from VINT.
+     - Copy and sink must match, and VINT must stay linear down to VREF. The copy draws
+       49.85 nA against 49.85 nA at tt; its mismatch enters the sigma row, which is met.
+   * - A2
+     - DUMP falls at h0 instead of h1, and SUB, KA and DUMP change on the h10 edge.
+     - At h0 the memory still holds last frame's current, which equals x5 then, so the
+       memory drain does not move while MEM is open. SUB and DUMP arrive through matched
+       shifters, under 1 ns apart. The sequencer uses one edge for each event, so no order
+       inside a step depends on gate delays.
+   * - A3
+     - cmi_mirror: the diode branch is replaced by a PMOS source follower from ND to the
+       cascode gate line, a 0.3 V resistor shift to the unit gates with a 0.5 pF bypass,
+       and a pull-up from PB. The cell gains a PB port.
+     - The local loop rings once after a 10:1 step (about 0.2 V of overshoot on the gate
+       line) and x1 is within 1 nA 3.3 us after it (scratch step test). The bias bench,
+       which takes the detector to 1.5 uA, holds DET within 1.25 mV at every corner
+       (``sim bias``).
+   * - A4
+     - cmi_amplifier: 0.5 pF compensation with a 1 MOhm zero resistor, and a follower that
+       holds NG above about 0.8 V.
+     - Phase margin at 20 nA was the risk: ``sim loop`` gives 63 degrees at worst (ff_hot),
+       and the floor moved no margin by more than 0.2 degrees at tt, ff_hot and fs_cold.
+   * - A5
+     - Benches set VSKIM from a diode-connected replica skim carrying the target current,
+       not from a DC sweep.
+     - The cosimulated sequencer can run only one analysis, so a sweep before the
+       transient is impossible. At tt the replica lands within 1.5 mV of the swept gate
+       voltage for 50, 250 and 500 nA (scratch comparison).
+   * - A6
+     - In TEST mode every second frame keeps SUB open.
+     - See C4.
+
+Findings of this first cut
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 53
+
+   * - ID
+     - Failing case
+     - Severity
+     - Status
+   * - N1
+     - At 1 uA on ss_cold and fs_cold the channel locks into over-subtraction: MIN is cut
+       off through integration, the loop recovers only late in the next memorise window,
+       and the memory stores too much again.
+     - high
+     - Open. ``sim residual ss_cold,fs_cold`` at 1 uA: residual ratio 1.85 and 1.80, XIN
+       ending integration at 0.76 and 0.74 V. Three attempts are recorded in the design
+       notes.
+   * - N2
+     - The memory samples the input chain's noise over its own 1 MHz band: the amplifier's
+       noise at XIN drives current through the detector capacitance and MIN into x5.
+     - high
+     - Open. Noise row missed, 3.8 to 5.0 mV against 1.5 mV.
+   * - N3
+     - At ff_hot on 4.5 V the first frame read after enable (frame 2) is not settled.
+     - medium
+     - Open. ``sim linearity ff_hot`` gives 1.15 % with frame 2 at zero signal, and
+       0.12 % when the same steps start one frame later (scratch run).
+   * - N4
+     - The kit's pfet_g5v0d10v5 at w=2 l=2 draws tens of nA from drain to body above
+       1.5 V across it, so the planned PMOS cascode unit reads high.
+     - medium
+     - Fixed: no PMOS cascode of that size carries a large drop; the follower load sits
+       in its own well.
+   * - N5
+     - Impact ionization in 5 V cascodes with 3 V or more across them adds up to 0.8 %.
+     - medium
+     - Fixed in memory and mirror_1to5 with a second cascode that takes part of the drop.
+       A scratch run of the first cmi_mirror showed +0.6 % in x1 at 5.5 V with VINT at
+       0.6 V and 250 nA. It was not rerun on the follower version.

@@ -1,0 +1,180 @@
+heskim user guide
+=================
+
+heskim reads one cooled long-wave infrared photodiode. The detector node is held at the bias
+reference by a current-mirroring integration (CMI) input stage, and the detector current is
+copied into a 3 pF integrator. Before each integration the background is removed in two
+steps. A self-cascode PMOS source on the coarse skim voltage supplies about half of it. A
+current memory stores five times the rest, and a cascode 1:5 mirror returns one fifth of the
+stored current to the input node while the channel integrates. A matched copy of the input
+stage's keep-alive sink removes the keep-alive current from the integrator, so OUT carries
+the signal and the residual background only.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 5.0 V analog, 4.5 to 5.5 V
+   * - VDDD
+     - supply
+     - 1.8 V logic for the sequencer and the shifters' input stage, 1.62 to 1.98 V
+   * - DET
+     - analog in
+     - detector node, held at VREF
+   * - VREF
+     - analog in
+     - 0.6 V bias reference, driven through at most 1 kOhm; also the integrator's reset level
+   * - VSKIM
+     - analog in
+     - coarse skim voltage, a PMOS gate voltage referred to VDD
+   * - TESTIN
+     - analog in
+     - tester current input, connected in place of DET in TEST mode
+   * - CLK, EN, TEST
+     - logic in
+     - 1 MHz clock; enable (low resets the sequencer and powers the bias down); test mode
+   * - OUT
+     - analog out
+     - PMOS source-follower output, valid from the sample to the next reset
+
+Frame
+-----
+
+A frame is 16 clocks. Steps are half clocks, and h0 is the rising edge of clock 0. Each event
+is registered on one clock edge, and events that share a step arrive through matched level
+shifters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Event
+   * - h0
+     - SMP opens (the sample is taken), SUB and KA open, DUMP falls so x5 reaches the memory
+       while the memory still holds last frame's current; TSEL takes TEST
+   * - h1
+     - RST and MEM close: Cint is reset and the memory is diode-connected on x5
+   * - h9
+     - MEM opens after 4.0 us: the memory holds five times the remaining background less the
+       25 nA trickle
+   * - h10
+     - SUB and KA close, DUMP rises; the detector signal is expected from here
+   * - h11
+     - SMP closes, so the 300 fF follows VINT
+   * - h12
+     - RST opens: 10 us of integration until h0 of the next frame
+
+The signal is memorised in no frame, because it arrives after MEM opens. After enable, or
+after a step in background, read no frame before the third. In TEST mode Sdet opens and the
+tester input closes from the next frame start, and every second TEST frame keeps SUB open,
+so OUT then shows the forced current less the skim.
+
+Cells
+-----
+
+Every leaf is one SPICE subcircuit in cells/, and cells/heskim.sp only wires them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - bias
+     - beta multiplier on res_high_po (257 nA core at tt), start-up, power-down from EN; unit
+       nets NB, NC, PB, PC for 25 nA NMOS and PMOS units
+   * - cmi_amplifier
+     - PMOS-input folded cascode, 1.2 uA; 0.5 pF compensation with a 1 MOhm zero resistor;
+       a follower that holds NG above about 0.8 V
+   * - cmi_input
+     - MIN, the switched 50 nA keep-alive sink, Sdet, the test path through 0.5 MOhm and the
+       1 MOhm TEST shunt
+   * - cmi_mirror
+     - seven 30 um2 PMOS units with cascodes (diode side, x1, five for x5); the unit gates are
+       driven by a PMOS follower from ND
+   * - skim
+     - self-cascode PMOS, 0 to 1 uA into XIN
+   * - memory
+     - memory transistor with cascode and shield, 1 pF MIM, CMOS switch with half-size
+       dummies, x5 steering, dump diode and SUB switch
+   * - mirror_1to5
+     - five PMOS diode units, one output unit on XIN, 25 nA cascoded trickle
+   * - integrator
+     - 3 pF MIM, reset switch, CMOS sample switch onto 300 fF, PMOS follower in its own well,
+       keep-alive copy on VINT
+   * - level_shifter
+     - 1.8 V to 5 V cross-coupled shifter with buffered true and complement outputs
+
+The sequencer is rtl/sequencer.sv. In the benches it runs in Icarus through ngspice's
+d_cosim, behind bridges at the VDDD levels, and every 5 V edge comes from a level_shifter.
+
+Testbenches
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - What it runs
+   * - frame
+     - error_pct
+     - 500 nA of signal over 1 uA, 100 nA and 500 nA (skim at half) against 50 nA with the
+       skim off, twelve frames
+   * - residual
+     - residual_ratio
+     - one background, frames 0 to 3, frame 3 with a known 200 nA signal for the gain
+   * - sigma
+     - residual_pct
+     - the residual frames at 500 nA, one mismatch sample a run
+   * - linearity
+     - nonlinearity_pct
+     - 0 to 500 nA of signal over 500 nA in six frames, at 4.5 V
+   * - bias
+     - change_mv
+     - DC sweep of the detector from 0 to 1.5 uA, skim off, keep-alive on
+   * - loop
+     - phase_margin_deg
+     - loop gain opened at the amplifier's XIN input, detector and TEST connections
+   * - noise
+     - output_mv
+     - .noise at the memorise and integrate operating points; measure/noise.py integrates
+       the spectra over the window and adds sampled kT/C
+   * - power
+     - power_uw
+     - both supplies over one frame at 1 uA
+   * - startup
+     - settle_us
+     - bias core current after EN from a zero state
+   * - sequencer
+     - failures, unknown_outputs
+     - the Icarus testbench of the sequencer
+   * - shifter, memory
+     - delay, edges; held error, cascode voltage
+     - block benches that no row uses
+
+The frame benches share benches/channel.inc (detector model, reference, output load) and
+benches/sequenced.inc (clock, enable, sequencer). VSKIM comes from a diode-connected replica
+skim carrying the target current, because the cosimulated sequencer cannot run a DC sweep
+and a transient in one process.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the bench takes the noise of the integrating channel from .noise and
+integrates it over the 10 us window, takes the noise that the memory holds from a .noise at
+the memorise operating point, and adds kT/C of the reset, sample and memory capacitors.
+
+CPU time
+--------
+
+One frame of the whole channel at tt takes about 7 s of CPU on one thread with reltol 1e-3
+and about 18 s with reltol 1e-4, against a budget of 10 s. These figures come from the
+residual bench at 500 nA (4.3 frames after the first 3 us), run by hand with ngspice on one
+thread: 37.9 s and 87.0 s in all, of which 5.8 s and 9.7 s load the models and solve the
+first 3 us. The residual moved by 0.04 nA between the two tolerances, so the benches use
+reltol 1e-3. The CPU time of the whole CI run is in the README.
