@@ -204,7 +204,8 @@ Findings of this first cut
      - high
      - Open. ``sim residual ss_cold,fs_cold`` at 1 uA: residual ratio 1.85 and 1.80, XIN
        ending integration at 0.76 and 0.74 V. Three attempts are recorded in the design
-       notes.
+       notes. The CI run of the sigma row shows the same lock in 3 of 30 mismatch samples
+       at fs_cold on 500 nA (-11.7, +7.7 and +19.3 %), which sets that row at 4.44 %.
    * - N2
      - The memory samples the input chain's noise over its own 1 MHz band: the amplifier's
        noise at XIN drives current through the detector capacitance and MIN into x5.
