@@ -169,6 +169,13 @@ silent in transient, so the bench takes the noise of the integrating channel fro
 integrates it over the 10 us window, takes the noise that the memory holds from a .noise at
 the memorise operating point, and adds kT/C of the reset, sample and memory capacitors.
 
+Power
+-----
+
+The power row is held at tt (61.7 uW in the CI run). The same bench at the other corners,
+``signoff sim signoff/heskim.toml power --corner ss_cold,ff_hot,sf_cold,fs_cold``, gives
+47.3, 92.6, 46.8 and 70.2 uW.
+
 CPU time
 --------
 
