@@ -15,6 +15,7 @@ vl_tsel L_TSEL 0 0
 vskim VDD SKIMS dc 0
 idetector DET 0 dc 100n
 
+* enable time for the control block
 vtiming TIMING 0 {t_enable}
 
 .control

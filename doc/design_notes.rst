@@ -55,8 +55,8 @@ were made, each kept in the design.
 Attempt 1, amplifier lead compensation. XIN was still 49 mV high at h12 on 1 uA, because
 the amplifier had 290 kHz of unity gain and NG must move about 140 mV when the 1:5 return
 switches in. The compensation became 0.5 pF with a 1 MOhm zero resistor, which raised the
-crossover at 20 nA from 132 to 200 kHz and the margin from 57 to 69 degrees at tt. XIN at
-h12 fell to 38 mV. Result, ``sim residual tt``: 1.95, 5.84, 12.5 and 18.6 nA, so the row
+crossover at 20 nA from 132 to 200 kHz and the margin from 57 to 69 degrees at tt (``sim loop
+tt``). XIN at h12 fell to 38 mV (``sim residual tt``). Result, ``sim residual tt``: 1.95, 5.84, 12.5 and 18.6 nA, so the row
 was still missed at 200 nA and 500 nA. The rest came from the cmi_mirror gate line: after
 the step at h10 the input current alone had to lift 0.45 pF by 0.46 V, and x1 carried the
 difference into VINT.
@@ -77,7 +77,7 @@ XIN ending integration at 0.76 and 0.74 V. The row stays open with that figure.
 Noise estimate above its limit
 ------------------------------
 
-The noise bench estimates 3.8 to 5.0 mV against 1.5 mV. The sampled term dominates: during
+The noise bench estimates 3.8 to 5.0 mV against 1.5 mV (``sim noise`` at all corners). The sampled term dominates: during
 memorise the amplifier's input noise appears on XIN, drives current through the detector
 capacitance and MIN, and reaches the memory five times larger through x5. The memory loop
 passes it over about 1 MHz (6.4 uS on 1 pF). Noise slower than the frame is common to the
@@ -98,5 +98,5 @@ Kit device effects
 A pfet_g5v0d10v5 of w=2 l=2 with more than about 1.5 V from drain to body draws tens of nA
 into its drain. A 25 nA unit read through such a cascode gave 117 nA with the drain at
 0.5 V on 5 V (scratch run), so no PMOS cascode of that size carries a large drop here. 5 V cascodes with 3 V or more across them showed up to
-0.8 % of impact-ionization current. memory and mirror_1to5 carry a second, small cascode on a
+0.8 % of impact-ionization current in scratch runs of the cells alone. memory and mirror_1to5 carry a second, small cascode on a
 fixed level to split the drop.

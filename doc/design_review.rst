@@ -210,7 +210,7 @@ Findings of this first cut
      - The memory samples the input chain's noise over its own 1 MHz band: the amplifier's
        noise at XIN drives current through the detector capacitance and MIN into x5.
      - high
-     - Open. Noise row missed, 3.8 to 5.0 mV against 1.5 mV.
+     - Open. Noise row missed, 3.8 to 5.0 mV against 1.5 mV (``sim noise`` at all corners).
    * - N3
      - At ff_hot on 4.5 V the first frame read after enable (frame 2) is not settled.
      - medium
@@ -223,7 +223,7 @@ Findings of this first cut
      - Fixed: no PMOS cascode of that size carries a large drop; the follower load sits
        in its own well.
    * - N5
-     - Impact ionization in 5 V cascodes with 3 V or more across them adds up to 0.8 %.
+     - Impact ionization in 5 V cascodes with 3 V or more across them adds up to 0.8 % (scratch runs of the cells alone).
      - medium
      - Fixed in memory and mirror_1to5 with a second cascode that takes part of the drop.
        A scratch run of the first cmi_mirror showed +0.6 % in x1 at 5.5 V with VINT at

@@ -87,10 +87,10 @@ Every leaf is one SPICE subcircuit in cells/, and cells/heskim.sp only wires the
    * - Cell
      - Contents
    * - bias
-     - beta multiplier on res_high_po (257 nA core at tt), start-up, power-down from EN; unit
+     - beta multiplier on res_high_po (about 250 nA in the core by design), start-up, power-down from EN; unit
        nets NB, NC, PB, PC for 25 nA NMOS and PMOS units
    * - cmi_amplifier
-     - PMOS-input folded cascode, 1.2 uA; 0.5 pF compensation with a 1 MOhm zero resistor;
+     - PMOS-input folded cascode, 1.2 uA by design; 0.5 pF compensation with a 1 MOhm zero resistor;
        a follower that holds NG above about 0.8 V
    * - cmi_input
      - MIN, the switched 50 nA keep-alive sink, Sdet, the test path through 0.5 MOhm and the
