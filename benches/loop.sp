@@ -28,7 +28,7 @@ xshift_tsel L_TSEL TSEL5 TSELB5 VDDD VDD 0 level_shifter
 xbias EN5 ENB5 NB NC PB PC VDD 0 bias
 xamplifier VREF XF NG NB NC PB PC VDD 0 cmi_amplifier
 xinput DET TESTIN XIN ND NG VREF KA5 KAB5 TSEL5 TSELB5 NB NC VDD 0 cmi_input
-xmirror ND X1 X5 PB VDD 0 cmi_mirror
+xmirror ND ND X1 X5 PB VDD 0 cmi_mirror
 xskim VDD XIN VDD 0 skim
 xreturn SUBOUT XIN NB NC VDD 0 mirror_1to5
 vx1 X1 0 1.6

@@ -1,14 +1,16 @@
 * cmi_mirror
 
-.subckt cmi_mirror ND X1 X5 PB VDD VSS
+.subckt cmi_mirror ND SENSE X1 X5 PB VDD VSS
 
 * gate drive
+* SENSE is the follower's gate, a port of its own so that a bench can open the
+* gate-drive loop. The channel ties it to ND.
 * The gate line is driven by a PMOS follower from ND, not by the input current,
 * so a 10:1 current step no longer has to swing 0.45 pF of gates from the input.
 xpull G PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ 40 units of W/L, about 1 uA of follower bias
 xrshift G VC VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.3 V at 1 uA puts the cascode gates below the unit gates
 xcshift G VC sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF bypass, so the follower moves the unit gates directly
-xfollow VSS ND VC VC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ own well on VC, Vsg near 1 V keeps ND above 1.3 V
+xfollow VSS SENSE VC VC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ own well on VC, Vsg near 1 V keeps ND above 1.3 V
 xcnd ND VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, dominant pole of the gate-drive loop
 
 * diode side

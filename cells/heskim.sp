@@ -17,7 +17,7 @@ xbias EN5 ENB5 NB NC PB PC VDD VSS bias
 * input stage
 xamplifier VREF XIN NG NB NC PB PC VDD VSS cmi_amplifier
 xinput DET TESTIN XIN ND NG VREF KA5 KAB5 TSEL5 TSELB5 NB NC VDD VSS cmi_input
-xmirror ND VINT X5 PB VDD VSS cmi_mirror
+xmirror ND ND VINT X5 PB VDD VSS cmi_mirror
 xskim VSKIM XIN VDD VSS skim
 
 * background memory
