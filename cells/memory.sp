@@ -26,13 +26,13 @@ xsubn M SUB5 SUBOUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps
 xsubp M SUBB5 SUBOUT VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ conducts while SUBOUT is above about 1.5 V
 
 * cascode gate bias
-xbsink N1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ unit sink, 25 nA
-xbcas P1 NC N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ unit cascode
-xbdiode P1 P1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ turns the sink into a source
-xbsource VS P1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 25 nA into the diode stack
-xbshield VS VS VC VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ puts VS about 1 V above VC
-xbupper VC VC N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ copy of the cascode
-xblower N2 N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9 $ copy of the memory transistor, so D tracks its gate voltage
+xbsink N1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 m=4 $ four unit sinks, 100 nA, so P1 settles within 1 us of enable
+xbcas P1 NC N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 m=4 $ unit cascodes
+xbdiode P1 P1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ turns the sink into a source; short, so P1 carries little gate
+xbsource VS P1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 m=4 $ 400 nA, so VC and VS charge their 0.6 pF within a few us of enable; bias, no matching needed
+xbshield VS VS VC VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ puts VS about 1.2 V above VC at 400 nA
+xbupper VC VC N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81 $ the cascode's W/L times 16 at 16 times the current, small gate on VC
+xblower N2 N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=6 ad=4 as=4 pd=17 ps=17 $ shorter copy of the memory transistor at 16 times its current, so D tracks its gate voltage
 xcbias VC VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds VC against the swing of K
 xcshield VS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds VS against the swing of M
 
