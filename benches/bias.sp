@@ -10,7 +10,9 @@ idetector DET 0 dc 0
 .control
 set num_threads=1
 save v(det) v(xdut.xin)
-dc idetector 0 1.5u 10n
+* 50 nA steps: a 10 nA sweep at each corner gave its extremes at the two ends, and
+* every point here falls back on gmin stepping, about 1.6 s of CPU a point
+dc idetector 0 1.5u 50n
 meas dc det_high max v(det)
 meas dc det_low min v(det)
 meas dc det_at_zero find v(det) at=0
