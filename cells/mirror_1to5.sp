@@ -33,8 +33,5 @@ xts T NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ unit
 xtc SUBOUT NC T VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ unit cascode
 
 * wiring
-cg G VDD 20f $ gate line across six units
-csub SUBOUT VSS 20f $ route from the memory
-cxin XIN VSS 10f $ route to the input node
 
 .ends mirror_1to5

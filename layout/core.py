@@ -1,0 +1,352 @@
+# heskim core layout
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "hvntm": (125, 20), "npc": (95, 20),
+    "rpm": (86, 20), "polyres": (66, 13),
+}
+LABEL_PURPOSE = 5
+METALS = ["li", "m1", "m2", "m3", "m4"]
+
+# cut, its size and spacing, the lower and upper pad sizes
+VIAS = {
+    "m1": ("mcon", 0.17, 0.19, 0.17, 0.32),
+    "m2": ("via", 0.15, 0.17, 0.32, 0.32),
+    "m3": ("via2", 0.20, 0.20, 0.37, 0.50),
+    "m4": ("via3", 0.20, 0.20, 0.40, 0.50),
+}
+
+
+def grid(value):
+    return int(round(value / 0.005)) * 5
+
+
+class Drawing:
+    def __init__(self, name):
+        self.name = name
+        self.shapes = defaultdict(db.Region)
+        self.labels = []
+        self.ndiff, self.pdiff, self.ntap, self.ptap = db.Region(), db.Region(), db.Region(), db.Region()
+        self.devices = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1)))
+        self.shapes[layer].insert(box)
+        return box
+
+    def label(self, text, layer, x, y):
+        self.labels.append((text, layer, x, y))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Fill a box with as many cuts as fit, centred."""
+        count_x = max(1, int((x1 - x0 + space + 1e-6) // (size + space)))
+        count_y = max(1, int((y1 - y0 + space + 1e-6) // (size + space)))
+        start_x = (x0 + x1) / 2 - (count_x * size + (count_x - 1) * space) / 2
+        start_y = (y0 + y1) / 2 - (count_y * size + (count_y - 1) * space) / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                x, y = start_x + i * (size + space), start_y + j * (size + space)
+                self.rect(layer, x, y, x + size, y + size)
+
+    # wires and vias
+
+    def wire(self, layer, points, width):
+        """Draw a Manhattan path as rectangles, square ends extended by half the width."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def via(self, x, y, lower, upper, pads=True):
+        """Stack vias from one metal up to another at a point."""
+        for level in range(METALS.index(lower) + 1, METALS.index(upper) + 1):
+            cut, size, _space, below, above = VIAS[METALS[level]]
+            self.rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            if pads:
+                self.rect(METALS[level - 1], x - below / 2, y - below / 2, x + below / 2, y + below / 2)
+                self.rect(METALS[level], x - above / 2, y - above / 2, x + above / 2, y + above / 2)
+
+    # devices
+
+    def mos(self, kind, x, y, w, l, gate=None, gate_y=None, poly_left=0.13, poly_right=0.13):
+        """A transistor with its channel at x..x+w, y..y+l: terminals 'bottom' and 'top' as met1 strips, 'gate' as a met1 pad."""
+        sd = 0.29
+        diff = db.Region(self.rect("diff", x, y - sd, x + w, y + l + sd))
+        (self.pdiff if kind == "p" else self.ndiff).insert(diff)
+        self.devices.append((kind, x, y, w, l))
+        if gate == "right":
+            poly_right = max(poly_right, 0.49)
+        if gate == "left":
+            poly_left = max(poly_left, 0.49)
+        self.rect("poly", x - poly_left, y, x + w + poly_right, y + l)
+        strips = {}
+        for name, low in (("bottom", y - sd + 0.06), ("top", y + l + 0.06)):
+            self.cuts("licon", x + 0.04, low, x + w - 0.04, low + 0.17, 0.17, 0.17)
+            self.rect("li", x - 0.04, low, x + w + 0.04, low + 0.17)
+            self.cuts("mcon", x + 0.06, low, x + w - 0.06, low + 0.17, 0.17, 0.19)
+            middle = low + 0.085
+            strips[name] = self.rect("m1", x, middle - 0.15, x + w, middle + 0.15)
+        if gate:
+            middle = gate_y if gate_y is not None else y + l / 2
+            start = x + w + 0.235 if gate == "right" else x - 0.235 - 0.17
+            self.poly_contact(start + 0.085, middle)
+            strips["gate"] = db.Box(grid(start + 0.085 - 0.15), grid(middle - 0.18), grid(start + 0.085 + 0.15), grid(middle + 0.18))
+        return {name: box.to_dtype(0.001) for name, box in strips.items()}
+
+    def poly_contact(self, x, y):
+        """A poly contact centred at a point, with its npc, li and met1 pad; the poly around it is the caller's."""
+        self.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.rect("li", x - 0.085, y - 0.175, x + 0.085, y + 0.175)
+        self.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.rect("m1", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
+
+    def tap(self, kind, x0, y0, x1, y1, reach=0.0):
+        """A tap strip with one row of contacts along its long side, and its li and met1 reaching beyond its ends."""
+        self.rect("tap", x0, y0, x1, y1)
+        (self.ntap if kind == "n" else self.ptap).insert(db.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
+        if x1 - x0 >= y1 - y0:
+            self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+            self.rect("li", x0 - reach, y0 + 0.12, x1 + reach, y1 - 0.12)
+            self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+            middle = (y0 + y1) / 2
+            return self.rect("m1", x0 - reach, middle - 0.15, x1 + reach, middle + 0.15).to_dtype(0.001)
+        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+        self.rect("li", x0 + 0.12, y0 - reach, x1 - 0.12, y1 + reach)
+        self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+        middle = (x0 + x1) / 2
+        return self.rect("m1", middle - 0.15, y0 - reach, middle + 0.15, y1 + reach).to_dtype(0.001)
+
+    def mim(self, x, y, w, l):
+        """cap_mim_m3_1 of w by l at x, y: the top plate as met4, the bottom plate as met3."""
+        self.rect("capm", x, y, x + w, y + l)
+        bottom = self.rect("m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+        self.cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, 0.2, 0.4)
+        top = self.rect("m4", x + 0.15, y + 0.15, x + w - 0.15, y + l - 0.15)
+        return top.to_dtype(0.001), bottom.to_dtype(0.001)
+
+    def resistor(self, x, y, length, count, pitch=0.85, w=0.35):
+        """res_high_po of width w folded into count vertical segments from x, y; its two ends as met1 boxes."""
+        # Magic adds 0.16 um for the heads and about 0.14 um for each turn.
+        straight = grid((length - 0.16 - 0.14 * (count - 1)) / count) / 1000
+        for i in range(count):
+            left = x + i * pitch
+            for layer in ("poly", "polyres"):
+                self.rect(layer, left, y, left + w, y + straight)
+                if i + 1 < count:
+                    low = y + straight - w if i % 2 == 0 else y
+                    self.rect(layer, left, low, left + pitch + w, low + w)
+
+        # contact heads at both free ends
+        last = x + (count - 1) * pitch
+        heads = [(x, y - 2.16, y), (last, y + straight, y + straight + 2.16) if count % 2 else (last, y - 2.16, y)]
+        ends = []
+        for left, low, high in heads:
+            self.rect("poly", left, low, left + w, high)
+            self.rect("licon", left + 0.08, low + 0.08, left + w - 0.08, high - 0.08)
+            self.rect("li", left, low, left + w, high)
+            self.cuts("mcon", left, low + 0.08, left + w, high - 0.08, 0.17, 0.19)
+            ends.append(self.rect("m1", left + 0.05, low + 0.025, left + w - 0.05, high - 0.025).to_dtype(0.001))
+        outline = db.Region(db.Box(grid(x), grid(y - 2.16), grid(last + w), grid(y + straight + 2.16)))
+        self.shapes["psdm"].insert(outline.sized(grid(0.11)))
+        self.shapes["npc"].insert(outline.sized(grid(0.095)))
+        self.shapes["rpm"].insert(outline.sized(grid(0.2)))
+        return ends, outline.bbox().to_dtype(0.001)
+
+    # finishing
+
+    def finish(self, layout):
+        """Add implants, HV marks and labels, and write the shapes into a new top cell."""
+        grow = lambda region, by: region.sized(grid(by))
+        close = lambda region, by: region.sized(grid(by)).sized(-grid(by))
+        self.shapes["psdm"] += close(grow(self.pdiff + self.ptap, 0.125), 0.2) - grow(self.ndiff + self.ntap, 0.13)
+        self.shapes["nsdm"] += close(grow(self.ndiff + self.ntap, 0.125), 0.2) - grow(self.pdiff + self.ptap, 0.13)
+        self.shapes["hvntm"] += close(grow(self.ndiff, 0.185), 0.35)
+        every = db.Region()
+        for region in self.shapes.values():
+            every += region
+        self.shapes["hvi"] += db.Region(every.bbox()).sized(grid(0.4))
+        cell = layout.create_cell(self.name)
+        for name, region in self.shapes.items():
+            cell.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+        for text, layer, x, y in self.labels:
+            number = LAYERS[layer][0]
+            cell.shapes(layout.layer(number, LABEL_PURPOSE)).insert(db.Text(text, grid(x), grid(y)))
+        return cell
+
+
+def mirror_1to5():
+    d = Drawing("mirror_1to5")
+    unit_w, unit_l = 2.0, 15.0
+    columns = [4.0 + 2.6 * i for i in range(6)]
+    left_dummy, right_dummy = 0.7, 20.3
+    rows = [1.0, 20.6]
+
+    # Place each unit's upper half mirrored about the array centre from its lower half,
+    # so the five diode units and the output unit share one centroid.
+    lower_order = [0, 1, 2, 5, 3, 4]
+    upper_order = lower_order[::-1]
+
+    strips = {}
+    for row, (y, order) in enumerate(zip(rows, (lower_order, upper_order))):
+        for column, unit in zip(columns, order):
+            strips[row, unit] = d.mos("p", column, y, unit_w, unit_l)
+        d.rect("poly", columns[0] - 0.49, y, columns[-1] + unit_w + 0.49, y + unit_l)
+        d.poly_contact(columns[0] - 0.32, y + unit_l / 2)
+        d.poly_contact(columns[-1] + unit_w + 0.32, y + unit_l / 2)
+
+        # tie the dummies to VDD
+        for x, side in ((left_dummy, "right"), (right_dummy, "left")):
+            dummy = d.mos("p", x, y, unit_w, unit_l, gate=side)
+            line = dummy["gate"].center().x
+            for end in ("bottom", "top"):
+                strip = dummy[end]
+                d.rect("m1", min(strip.left, line - 0.15), strip.bottom, max(strip.right, line + 0.15), strip.top)
+    for x in (left_dummy + unit_w + 0.32, right_dummy - 0.32):
+        d.wire("m1", [(x, rows[0] - 0.145), (x, rows[1] + unit_l + 0.145)], 0.3)
+
+    # join the unit gates of both rows on each side
+    gate_left, gate_right = columns[0] - 0.32, columns[-1] + unit_w + 0.32
+    for x in (gate_left, gate_right):
+        d.wire("m1", [(x, rows[0] + unit_l / 2), (x, rows[1] + unit_l / 2)], 0.3)
+
+    # join each unit's halves across the lower channel
+    lower_top = rows[0] + unit_l + 0.145
+    upper_bottom = rows[1] - 0.145
+    for unit in range(6):
+        track = lower_top + 0.65 + 0.6 * unit
+        x_low = columns[lower_order.index(unit)] + 0.45
+        x_high = columns[upper_order.index(unit)] + 1.55
+        d.wire("m1", [(x_low, lower_top), (x_low, track)], 0.3)
+        d.wire("m1", [(x_high, upper_bottom), (x_high, track)], 0.3)
+        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
+        d.via(x_low, track, "m1", "m2")
+        d.via(x_high, track, "m1", "m2")
+
+    # cascodes: c0 c1 c2 and xs5 in the first row, c3 c4 c5 in the second
+    casc_w, casc_l = 8.0, 4.0
+    casc_x = [0.7, 9.3, 17.9]
+    row_a, row_b = 40.2, 45.4
+    cascode = {}
+    for unit, x in enumerate(casc_x):
+        cascode[unit] = d.mos("p", x, row_a, casc_w, casc_l)
+        cascode[unit + 3] = d.mos("p", x, row_b, casc_w, casc_l)
+    for y in (row_a, row_b):
+        d.rect("poly", casc_x[0] - 0.13, y, casc_x[-1] + casc_w + 0.49, y + casc_l)
+        d.poly_contact(casc_x[-1] + casc_w + 0.32, y + casc_l / 2)
+    subout_x = casc_x[-1] + casc_w + 0.32
+    d.wire("m1", [(subout_x, row_a + casc_l / 2), (subout_x, row_b + casc_l / 2)], 0.3)
+    shield = d.mos("p", 27.2, row_a, casc_w, casc_l, gate="right")
+
+    # join the cascode drains on G between the rows
+    d.rect("m1", casc_x[0], row_a + casc_l - 0.005, casc_x[1] + casc_w, row_b + 0.005)
+    d.rect("m1", casc_x[0], row_a + casc_l - 0.005, casc_x[2] + casc_w, row_a + casc_l + 0.295)
+
+    # take K5 from c5 over c2's drain to xs5
+    k5_a = (casc_x[2] + casc_w - 0.4, row_b - 0.145)
+    k5_b = (27.6, row_a + casc_l + 0.145)
+    d.wire("m2", [k5_a, (k5_b[0], k5_a[1]), k5_b], 0.3)
+    d.via(*k5_a, "m1", "m2")
+    d.via(*k5_b, "m1", "m2")
+
+    # bring A0..A5 from the upper unit row to the cascode sources
+    upper_top = rows[1] + unit_l + 0.145
+    riser_x = {3: casc_x[0] + 4.0, 4: casc_x[1] + 4.0, 5: casc_x[2] + 4.0}
+    stub_x = {0: casc_x[0] + 0.8, 1: casc_x[1] + 1.7, 2: casc_x[2] + 2.1}
+    for unit in range(6):
+        track = upper_top + 0.65 + 0.6 * unit
+        x_low = columns[upper_order.index(unit)] + 0.45
+        d.wire("m1", [(x_low, upper_top), (x_low, track)], 0.3)
+        d.via(x_low, track, "m1", "m2")
+        if unit < 3:
+            x_high = stub_x[unit]
+            d.wire("m1", [(x_high, row_a - 0.145), (x_high, track)], 0.3)
+            d.via(x_high, track, "m1", "m2")
+        else:
+            x_high = riser_x[unit]
+            top = row_b + casc_l + 0.145
+            d.wire("m3", [(x_high, track), (x_high, top)], 0.3)
+            d.via(x_high, track, "m2", "m3")
+            d.via(x_high, top, "m1", "m3")
+        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
+
+    # take G up to the cascode drains
+    g_riser = (gate_left, rows[1] + unit_l / 2)
+    g_top = (gate_left, row_a + casc_l + 0.6)
+    d.wire("m3", [g_riser, g_top], 0.3)
+    d.via(*g_riser, "m1", "m3")
+    d.via(*g_top, "m1", "m3")
+
+    # n-wells and taps
+    d.rect("nwell", -0.33, -0.33, 23.34, 40.0)
+    d.rect("nwell", -0.33, 39.5, 36.24, 50.72)
+    d.tap("n", 0, 0, 0.41, 50.39)
+    d.tap("n", 0.41, 0, 22.6, 0.41, reach=0.3)
+    d.tap("n", 22.6, 0, 23.01, 36.5)
+    d.tap("n", 0.41, 49.98, 35.91, 50.39, reach=0.3)
+    d.rect("m1", 0, 0.055, 23.01, rows[0] - 0.145 + 0.15)
+
+    # resistor from G to SUBOUT
+    ends, _ = d.resistor(24.3, 3.66, 400, 13)
+    g_end, subout_end = ends
+    g_at = (g_end.center().x, g_end.center().y)
+    d.via(*g_at, "m1", "m2")
+    d.via(gate_right, rows[0] + unit_l / 2, "m1", "m2")
+    d.wire("m2", [(gate_right, rows[0] + unit_l / 2), (g_at[0], rows[0] + unit_l / 2), g_at], 0.3)
+
+    # trickle sink
+    sink = d.mos("n", 36.5, 2.0, 2.0, 8.0, gate="right")
+    sink_cascode = d.mos("n", 36.5, 10.88, 2.0, 2.0, gate="right")
+    d.rect("m1", 36.5, sink["top"].bottom, 38.5, sink_cascode["bottom"].top)
+    vss = d.tap("p", 36.5, 0.9, 38.5, 1.31)
+    d.rect("m1", 36.5, vss.bottom, 38.5, sink["bottom"].top)
+
+    # SUBOUT: resistor, cascode gates and trickle cascode
+    s_at = (subout_end.center().x, subout_end.center().y)
+    drain_at = (37.5, sink_cascode["top"].center().y)
+    route_y = 38.9
+    d.via(*s_at, "m1", "m2")
+    d.via(*drain_at, "m1", "m2")
+    d.via(subout_x, row_a + casc_l / 2, "m1", "m2")
+    d.wire("m2", [s_at, (s_at[0], route_y)], 0.3)
+    d.wire("m2", [drain_at, (drain_at[0], route_y), (subout_x, route_y), (subout_x, row_a + casc_l / 2)], 0.3)
+
+    # NC: xs5 and trickle cascode gates
+    nc_a = (sink_cascode["gate"].center().x, sink_cascode["gate"].center().y)
+    nc_b = (shield["gate"].center().x, shield["gate"].center().y)
+    d.via(*nc_a, "m1", "m2")
+    d.via(*nc_b, "m1", "m2")
+    d.wire("m2", [nc_a, (nc_a[0], nc_b[1]), nc_b], 0.3)
+
+    # ports
+    d.label("VDD", "m1", 10.0, 0.2)
+    d.label("VSS", "m1", 37.5, 1.1)
+    d.label("SUBOUT", "m1", subout_x, row_a + casc_l + 0.6)
+    d.label("XIN", "m1", 31.2, row_a - 0.145)
+    d.label("NB", "m1", *(sink["gate"].center().x, sink["gate"].center().y))
+    d.label("NC", "m1", *nc_a)
+    return d
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for build in (mirror_1to5,):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        drawing = build()
+        cell = drawing.finish(layout)
+        layout.write(str(folder / f"{drawing.name}.gds"))
+        box = cell.dbbox()
+        print(f"{drawing.name}: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
