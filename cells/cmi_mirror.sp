@@ -34,8 +34,5 @@ xm6 A6 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps
 xc6 X5 VC A6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
 
 * wiring
-cg G VDD 20f $ gate line across seven units
-cvc VC VSS 20f $ cascode gate line
-cx5 X5 VSS 10f $ route to the memory
 
 .ends cmi_mirror

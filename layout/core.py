@@ -61,6 +61,7 @@ class Drawing:
     def wire(self, layer, points, width):
         """Draw a Manhattan path as rectangles, square ends extended by half the width."""
         half = width / 2
+        points = [(point.x, point.y) if isinstance(point, db.DPoint) else point for point in points]
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
             self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
@@ -182,6 +183,21 @@ class Drawing:
         return cell
 
 
+def unit_row(d, columns, y, w, l, left_dummy, right_dummy):
+    """A row of matched PMOS units on one gate, contacted at both ends, between two dummies tied to VDD."""
+    strips = [d.mos("p", x, y, w, l) for x in columns]
+    d.rect("poly", columns[0] - 0.49, y, columns[-1] + w + 0.49, y + l)
+    d.poly_contact(columns[0] - 0.32, y + l / 2)
+    d.poly_contact(columns[-1] + w + 0.32, y + l / 2)
+    for x, side in ((left_dummy, "right"), (right_dummy, "left")):
+        dummy = d.mos("p", x, y, w, l, gate=side)
+        line = dummy["gate"].center().x
+        for end in ("bottom", "top"):
+            strip = dummy[end]
+            d.rect("m1", min(strip.left, line - 0.15), strip.bottom, max(strip.right, line + 0.15), strip.top)
+    return strips
+
+
 def mirror_1to5():
     d = Drawing("mirror_1to5")
     unit_w, unit_l = 2.0, 15.0
@@ -196,19 +212,8 @@ def mirror_1to5():
 
     strips = {}
     for row, (y, order) in enumerate(zip(rows, (lower_order, upper_order))):
-        for column, unit in zip(columns, order):
-            strips[row, unit] = d.mos("p", column, y, unit_w, unit_l)
-        d.rect("poly", columns[0] - 0.49, y, columns[-1] + unit_w + 0.49, y + unit_l)
-        d.poly_contact(columns[0] - 0.32, y + unit_l / 2)
-        d.poly_contact(columns[-1] + unit_w + 0.32, y + unit_l / 2)
-
-        # tie the dummies to VDD
-        for x, side in ((left_dummy, "right"), (right_dummy, "left")):
-            dummy = d.mos("p", x, y, unit_w, unit_l, gate=side)
-            line = dummy["gate"].center().x
-            for end in ("bottom", "top"):
-                strip = dummy[end]
-                d.rect("m1", min(strip.left, line - 0.15), strip.bottom, max(strip.right, line + 0.15), strip.top)
+        placed = unit_row(d, columns, y, unit_w, unit_l, left_dummy, right_dummy)
+        strips.update({(row, unit): strip for unit, strip in zip(order, placed)})
     for x in (left_dummy + unit_w + 0.32, right_dummy - 0.32):
         d.wire("m1", [(x, rows[0] - 0.145), (x, rows[1] + unit_l + 0.145)], 0.3)
 
@@ -335,10 +340,140 @@ def mirror_1to5():
     return d
 
 
+def cmi_mirror():
+    d = Drawing("cmi_mirror")
+    unit_w, unit_l, row = 1.5, 20.0, 1.0
+    columns = [3.5 + 2.1 * i for i in range(7)]
+    left_dummy, right_dummy = 0.7, 18.9
+
+    # Flank the diode unit and the x1 unit with x5 units, so the x5 group is centred on the row.
+    order = [2, 3, 0, 4, 1, 5, 6]
+    units = dict(zip(order, unit_row(d, columns, row, unit_w, unit_l, left_dummy, right_dummy)))
+    for x in (left_dummy + unit_w + 0.32, right_dummy - 0.32):
+        d.wire("m1", [(x, row - 0.145), (x, row + unit_l + 0.145)], 0.3)
+    gate_left, gate_right = columns[0] - 0.32, columns[-1] + unit_w + 0.32
+
+    # cascodes: c0 c1 c2 c3 in the first row, c4 c5 c6 above with their sources on top
+    casc_w, casc_l = 8.0, 4.0
+    casc_x = [0.7, 9.3, 17.9, 26.5]
+    row_a, row_b = 26.35, 31.55
+    cascode = {}
+    for unit, x in enumerate(casc_x):
+        cascode[unit] = d.mos("p", x, row_a, casc_w, casc_l)
+    for unit, x in zip((4, 5, 6), casc_x):
+        cascode[unit] = d.mos("p", x, row_b, casc_w, casc_l)
+    d.rect("poly", casc_x[0] - 0.13, row_a, casc_x[3] + casc_w + 0.49, row_a + casc_l)
+    d.rect("poly", casc_x[0] - 0.13, row_b, casc_x[2] + casc_w + 0.49, row_b + casc_l)
+    vc_a = (casc_x[3] + casc_w + 0.32, row_a + casc_l / 2)
+    vc_b = (casc_x[2] + casc_w + 0.32, row_b + casc_l / 2)
+    d.poly_contact(*vc_a)
+    d.poly_contact(*vc_b)
+    d.wire("m1", [vc_b, (vc_a[0], vc_b[1]), vc_a], 0.3)
+
+    # join the x5 drains between the rows
+    d.rect("m1", casc_x[0], row_b - 0.295, casc_x[2] + casc_w, row_b + 0.005)
+    d.rect("m1", casc_x[2], row_a + casc_l - 0.005, casc_x[3] + casc_w, row_a + casc_l + 0.295)
+    d.rect("m1", casc_x[2], row_a + casc_l - 0.005, casc_x[2] + casc_w, row_b + 0.005)
+
+    # bring A0..A6 from the unit row to the cascode sources
+    unit_top = row + unit_l + 0.145
+    stub_x = {0: casc_x[0] + 0.8, 1: casc_x[1] + 2.0, 2: casc_x[2] + 1.6, 3: casc_x[3] + 1.5}
+    riser_x = {4: casc_x[0] + 4.0, 5: casc_x[1] + 4.0, 6: casc_x[2] + 4.0}
+    for unit in range(7):
+        track = unit_top + 0.65 + 0.6 * unit
+        x_low = columns[order.index(unit)] + 0.45
+        d.wire("m1", [(x_low, unit_top), (x_low, track)], 0.3)
+        d.via(x_low, track, "m1", "m2")
+        if unit in stub_x:
+            x_high = stub_x[unit]
+            d.wire("m1", [(x_high, row_a - 0.145), (x_high, track)], 0.3)
+            d.via(x_high, track, "m1", "m2")
+        else:
+            x_high = riser_x[unit]
+            top = row_b + casc_l + 0.145
+            d.wire("m3", [(x_high, track), (x_high, top)], 0.3)
+            d.via(x_high, track, "m2", "m3")
+            d.via(x_high, top, "m1", "m3")
+        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
+
+    # pull-up, as two fingers of w=10
+    pull_x = 22.5
+    pull_low = d.mos("p", pull_x, 1.0, 10.0, 2.0, gate="right")
+    pull_high = d.mos("p", pull_x, 3.88, 10.0, 2.0, gate="right")
+    d.rect("m1", pull_x, pull_low["top"].bottom, pull_x + 10.0, pull_high["bottom"].top)
+    d.wire("m1", [pull_low["gate"].center(), pull_high["gate"].center()], 0.3)
+    d.rect("m1", pull_x, pull_high["top"].bottom, 33.4, pull_high["top"].top)
+
+    # n-well and taps on VDD
+    d.rect("nwell", -0.33, -0.33, 35.2, 36.85)
+    d.tap("n", 0, 0, 0.41, 36.52)
+    d.tap("n", 0.41, 0, 33.2, 0.41, reach=0.3)
+    d.tap("n", 20.67, 0.41, 21.08, 21.5, reach=0.3)
+    d.tap("n", 33.2, 0, 33.61, 24.0)
+    d.tap("n", 0.41, 36.11, 34.8, 36.52, reach=0.3)
+    d.rect("m1", 0, 0.055, 33.61, row - 0.145 + 0.15)
+
+    # shift capacitor over the units: top plate G, bottom plate VC
+    shift_top, shift_bottom = d.mim(2.3, 2.5, 15.8, 15.8)
+    d.wire("m4", [(17.0, shift_top.top - 0.2), (17.0, 20.0)], 0.5)
+    d.via(17.0, 20.0, "m2", "m4")
+    d.via(gate_right, 11.0, "m1", "m2")
+    d.wire("m2", [(17.0, 20.0), (gate_right, 20.0), (gate_right, 11.0)], 0.3)
+
+    # G to the pull-up drain and the shift resistor
+    resistor_ends, _ = d.resistor(37.0, 3.66, 300, 10)
+    g_end, vc_end = resistor_ends
+    drain = (23.0, pull_low["top"].center().y + 0.3)
+    g_at = (g_end.center().x, 3.3)
+    d.via(*drain, "m1", "m2")
+    d.via(*g_at, "m1", "m2")
+    d.wire("m2", [(gate_right, 11.0), (drain[0], 11.0), drain, (g_at[0], drain[1]), g_at], 0.3)
+
+    # pole capacitor: top plate ND, bottom plate VSS
+    pole_top, pole_bottom = d.mim(24.0, 8.5, 8.0, 8.0)
+    d.wire("m4", [(pole_top.right - 0.2, 14.0), (34.5, 14.0)], 0.5)
+    d.via(34.5, 14.0, "m2", "m4")
+    nd_at = (casc_x[0] + 1.3, row_a + casc_l + 0.145)
+    d.via(*nd_at, "m1", "m2")
+    channel = row_a + casc_l + 0.6
+    d.wire("m2", [(34.5, 14.0), (36.0, 14.0), (36.0, channel), (nd_at[0], channel), nd_at], 0.3)
+    d.wire("m3", [(28.0, pole_bottom.bottom + 0.1), (28.0, 7.7)], 0.5)
+    d.via(28.0, 7.7, "m2", "m3")
+
+    # follower in its own well on VC, drain to the substrate tap
+    follow = d.mos("p", 47.0, 10.0, 4.0, 1.0, gate="right")
+    d.rect("nwell", 46.67, 8.47, 51.9, 11.62)
+    d.tap("n", 47.0, 8.8, 51.0, 9.21)
+    d.rect("m1", 47.0, 9.0, 51.0, follow["bottom"].top)
+    vss = d.tap("p", 47.0, 12.3, 51.0, 12.71)
+    d.rect("m1", 47.0, follow["top"].bottom, 51.0, vss.top)
+    d.wire("m2", [(28.0, 7.7), (46.0, 7.7), (46.0, 12.5), (47.5, 12.5)], 0.3)
+    d.via(47.5, 12.5, "m1", "m2")
+
+    # VC: resistor, shift capacitor bottom plate, cascode gates, follower source and well
+    vc_at = (vc_end.center().x, 2.8)
+    d.via(*vc_at, "m1", "m3")
+    d.via(*vc_a, "m1", "m3")
+    d.via(48.0, follow["bottom"].center().y, "m1", "m3")
+    d.wire("m3", [vc_at, (vc_at[0], vc_a[1]), vc_a], 0.3)
+    d.wire("m3", [(shift_bottom.right - 0.3, 5.0), (vc_at[0], 5.0)], 0.3)
+    d.wire("m3", [(vc_at[0], follow["bottom"].center().y), (48.0, follow["bottom"].center().y)], 0.3)
+
+    # ports
+    d.label("VDD", "m1", 10.0, 0.2)
+    d.label("VSS", "m1", 49.0, 12.5)
+    d.label("ND", "m1", *nd_at)
+    d.label("X1", "m1", casc_x[1] + 4.0, row_a + casc_l + 0.145)
+    d.label("X5", "m1", casc_x[2] + 4.0, row_b - 0.145)
+    d.label("PB", "m1", pull_low["gate"].center().x, pull_low["gate"].center().y)
+    d.label("SENSE", "m1", follow["gate"].center().x, follow["gate"].center().y)
+    return d
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (mirror_1to5,):
+    for build in (mirror_1to5, cmi_mirror):
         layout = db.Layout()
         layout.dbu = 0.001
         drawing = build()
