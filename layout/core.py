@@ -470,10 +470,102 @@ def cmi_mirror():
     return d
 
 
+def memory():
+    d = Drawing("memory")
+
+    # name, type, w, l, bottom, gate, top: every device in one row, the memory switch and its
+    # half-size dummies mirrored about the n-well edge
+    devices = [
+        ("xmem", "n", 4, 20, "VSS", "MG", "D"),
+        ("xcas", "n", 20, 4, "D", "VC", "K"),
+        ("xshd", "n", 2, 1, "K", "VS", "M"),
+        ("xsx", "n", 2, 0.5, "M", "DUMPB5", "X5"),
+        ("xsd", "n", 2, 0.5, "DMP", "DUMP5", "X5"),
+        ("xdd", "n", 4, 20, "VSS", "DMP", "DMP"),
+        ("xsubn", "n", 2, 0.5, "M", "SUB5", "SUBOUT"),
+        ("xbsink", "n", 2, 8, "VSS", "NB", "N1"),
+        ("xbcas", "n", 2, 2, "N1", "NC", "P1"),
+        ("xbshield", "n", 2, 8, "VC", "VS", "VS"),
+        ("xbupper", "n", 20, 4, "N2", "VC", "VC"),
+        ("xblower", "n", 4, 20, "VSS", "N2", "N2"),
+        ("xsn", "n", 0.84, 0.5, "M", "MEM5", "MG"),
+        ("xdn", "n", 0.42, 0.5, "MG", "MEMB5", "MG"),
+        ("xdp", "p", 0.42, 0.5, "MG", "MEM5", "MG"),
+        ("xsp", "p", 0.84, 0.5, "M", "MEMB5", "MG"),
+        ("xsubp", "p", 2, 0.5, "M", "SUBB5", "SUBOUT"),
+        ("xbdiode", "p", 2, 8, "VDD", "P1", "P1"),
+        ("xbsource", "p", 2, 8, "VDD", "P1", "VS"),
+    ]
+    tracks = ["D", "K", "M", "X5", "DMP", "SUBOUT", "N1", "N2", "P1", "DUMP5", "DUMPB5", "SUB5",
+              "SUBB5", "NB", "NC", "MEM5", "MEMB5", "MG", "VC", "VS"]
+    track_y = {net: 22.6 + 0.6 * n for n, net in enumerate(tracks)}
+    rails = {"VSS": 0.005, "VDD": 0.005}
+    row, gap = 1.0, 1.1
+
+    # place the row, each terminal on a stub up to its net's track
+    x, reach, well_edge = 1.6, {}, None
+    for name, kind, w, l, bottom, gate, top in devices:
+        if kind == "p" and well_edge is None:
+            well_edge = x - 0.6
+        device = d.mos(kind, x, row, w, l, gate="right")
+        ends = [(top, device["top"].center().x, device["top"].center().y),
+                (gate, device["gate"].center().x, device["gate"].center().y)]
+        if bottom in rails:
+            strip = device["bottom"]
+            d.rect("m1", strip.left, rails[bottom] - 0.15, strip.right, strip.top)
+        else:
+            strip = device["bottom"]
+            d.rect("m1", x - 0.47, strip.bottom, strip.right, strip.top)
+            ends.append((bottom, x - 0.32, strip.center().y))
+        for net, at_x, at_y in ends:
+            d.wire("m1", [(at_x, at_y), (at_x, track_y[net])], 0.3)
+            d.via(at_x, track_y[net], "m1", "m2")
+            low, high = reach.get(net, (at_x, at_x))
+            reach[net] = (min(low, at_x), max(high, at_x))
+        x += w + gap
+    right = x - gap
+
+    # the nets' tracks
+    for net, (low, high) in reach.items():
+        d.wire("m2", [(low, track_y[net]), (max(high, low + 0.5), track_y[net])], 0.3)
+
+    # substrate taps on VSS below and above the n-channel devices, n-well and its tap on VDD
+    d.tap("p", 0.3, -0.2, well_edge - 0.7, 0.21)
+    d.rect("nwell", well_edge, -0.53, right + 0.8, 9.62)
+    d.tap("n", well_edge + 0.4, -0.2, right, 0.21)
+    top_tap = (0.3, 21.7, well_edge - 0.7, 22.11)
+    d.rect("tap", *top_tap)
+    d.ptap.insert(db.Box(*[grid(value) for value in top_tap]))
+    d.cuts("licon", top_tap[0] + 0.12, top_tap[1] + 0.12, top_tap[2] - 0.12, top_tap[3] - 0.12, 0.17, 0.17)
+    d.rect("li", top_tap[0], top_tap[1] + 0.12, top_tap[2], top_tap[3] - 0.12)
+    d.cuts("mcon", 0.35, top_tap[1] + 0.12, 0.65, top_tap[3] - 0.12, 0.17, 0.19)
+    d.wire("m1", [(0.5, 0.005), (0.5, 21.905)], 0.3)
+
+    # capacitors over the row on one bottom plate on VSS, each top plate up to its track
+    plates = [("MG", 2.0, 22.4), ("VC", 25.24, 10.0), ("VS", 36.08, 10.0)]
+    for net, left, size in plates:
+        top_plate, _ = d.mim(left, 0.5, size, size)
+        tab = left + size / 2
+        d.wire("m4", [(tab, top_plate.top - 0.3), (tab, track_y[net])], 0.5)
+        d.via(tab, track_y[net], "m2", "m4")
+        low, high = reach[net]
+        d.wire("m2", [(min(low, tab), track_y[net]), (max(high, tab), track_y[net])], 0.3)
+    d.rect("m3", 0.2, 0.3, 46.28, 23.1)
+    d.via(0.5, 12.0, "m1", "m3")
+
+    # ports
+    d.label("VSS", "m1", 2.0, 0.005)
+    d.label("VDD", "m1", right - 1.0, 0.005)
+    for net in ("X5", "SUBOUT", "MEM5", "MEMB5", "DUMP5", "DUMPB5", "SUB5", "SUBB5", "NB", "NC"):
+        low, high = reach[net]
+        d.label(net, "m2", (low + high) / 2, track_y[net])
+    return d
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     folder.mkdir(parents=True, exist_ok=True)
-    for build in (mirror_1to5, cmi_mirror):
+    for build in (mirror_1to5, cmi_mirror, memory):
         layout = db.Layout()
         layout.dbu = 0.001
         drawing = build()
