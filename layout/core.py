@@ -496,18 +496,21 @@ def memory():
         ("xbdiode", "p", 2, 8, "VDD", "P1", "P1"),
         ("xbsource", "p", 2, 8, "VDD", "P1", "VS"),
     ]
+    # Keep the hold node's track between the two static bias tracks.
     tracks = ["D", "K", "M", "X5", "DMP", "SUBOUT", "N1", "N2", "P1", "DUMP5", "DUMPB5", "SUB5",
-              "SUBB5", "NB", "NC", "MEM5", "MEMB5", "MG", "VC", "VS"]
+              "SUBB5", "MEM5", "MEMB5", "VC", "VS", "NB", "MG", "NC"]
     track_y = {net: 22.6 + 0.6 * n for n, net in enumerate(tracks)}
     rails = {"VSS": 0.005, "VDD": 0.005}
     row, gap = 1.0, 1.1
 
-    # place the row, each terminal on a stub up to its net's track
+    # Place each terminal on a stub up to its net's track. Short devices off the rails sit at the
+    # top of the row, so that the switch stubs beside the hold node stay short.
     x, reach, well_edge = 1.6, {}, None
     for name, kind, w, l, bottom, gate, top in devices:
         if kind == "p" and well_edge is None:
             well_edge = x - 0.6
-        device = d.mos(kind, x, row, w, l, gate="right")
+        low = 21.0 - l if bottom not in rails and l <= 2 else row
+        device = d.mos(kind, x, low, w, l, gate="right")
         ends = [(top, device["top"].center().x, device["top"].center().y),
                 (gate, device["gate"].center().x, device["gate"].center().y)]
         if bottom in rails:
@@ -531,8 +534,15 @@ def memory():
 
     # substrate taps on VSS below and above the n-channel devices, n-well and its tap on VDD
     d.tap("p", 0.3, -0.2, well_edge - 0.7, 0.21)
-    d.rect("nwell", well_edge, -0.53, right + 0.8, 9.62)
-    d.tap("n", well_edge + 0.4, -0.2, right, 0.21)
+    d.rect("nwell", well_edge, -0.53, right + 1.6, 22.44)
+    d.tap("n", well_edge + 0.4, -0.2, right + 1.2, 0.21)
+    well_tap = (well_edge + 0.4, 21.7, right + 1.2, 22.11)
+    d.rect("tap", *well_tap)
+    d.ntap.insert(db.Box(*[grid(value) for value in well_tap]))
+    d.cuts("licon", well_tap[0] + 0.12, well_tap[1] + 0.12, well_tap[2] - 0.12, well_tap[3] - 0.12, 0.17, 0.17)
+    d.rect("li", well_tap[0], well_tap[1] + 0.12, well_tap[2], well_tap[3] - 0.12)
+    d.cuts("mcon", right + 0.85, well_tap[1] + 0.12, right + 1.15, well_tap[3] - 0.12, 0.17, 0.19)
+    d.wire("m1", [(right + 1.0, 0.005), (right + 1.0, 21.905)], 0.3)
     top_tap = (0.3, 21.7, well_edge - 0.7, 22.11)
     d.rect("tap", *top_tap)
     d.ptap.insert(db.Box(*[grid(value) for value in top_tap]))
