@@ -473,9 +473,16 @@ def cmi_mirror():
 def memory():
     d = Drawing("memory")
 
-    # name, type, w, l, bottom, gate, top: every device in one row, the memory switch and its
-    # half-size dummies mirrored about the n-well edge
+    # name, type, w, l, bottom, gate, top: every device in one row. The switch and its half-size
+    # dummies are mirrored about the n-well edge, next to the memory transistor.
     devices = [
+        ("xbsource", "p", 2, 8, "VDD", "P1", "VS"),
+        ("xbdiode", "p", 2, 8, "VDD", "P1", "P1"),
+        ("xsubp", "p", 2, 0.5, "SUBOUT", "SUBB5", "M"),
+        ("xsp", "p", 0.84, 0.5, "MG", "MEMB5", "M"),
+        ("xdp", "p", 0.42, 0.5, "MG", "MEM5", "MG"),
+        ("xdn", "n", 0.42, 0.5, "MG", "MEMB5", "MG"),
+        ("xsn", "n", 0.84, 0.5, "MG", "MEM5", "M"),
         ("xmem", "n", 4, 20, "VSS", "MG", "D"),
         ("xcas", "n", 20, 4, "D", "VC", "K"),
         ("xshd", "n", 2, 1, "K", "VS", "M"),
@@ -488,87 +495,94 @@ def memory():
         ("xbshield", "n", 2, 8, "VC", "VS", "VS"),
         ("xbupper", "n", 20, 4, "N2", "VC", "VC"),
         ("xblower", "n", 4, 20, "VSS", "N2", "N2"),
-        ("xsn", "n", 0.84, 0.5, "M", "MEM5", "MG"),
-        ("xdn", "n", 0.42, 0.5, "MG", "MEMB5", "MG"),
-        ("xdp", "p", 0.42, 0.5, "MG", "MEM5", "MG"),
-        ("xsp", "p", 0.84, 0.5, "M", "MEMB5", "MG"),
-        ("xsubp", "p", 2, 0.5, "M", "SUBB5", "SUBOUT"),
-        ("xbdiode", "p", 2, 8, "VDD", "P1", "P1"),
-        ("xbsource", "p", 2, 8, "VDD", "P1", "VS"),
     ]
-    # Keep the hold node's track between the two static bias tracks.
     tracks = ["D", "K", "M", "X5", "DMP", "SUBOUT", "N1", "N2", "P1", "DUMP5", "DUMPB5", "SUB5",
-              "SUBB5", "MEM5", "MEMB5", "VC", "VS", "NB", "MG", "NC"]
+              "SUBB5", "MEM5", "MEMB5", "NB", "NC", "VC", "VS"]
     track_y = {net: 22.6 + 0.6 * n for n, net in enumerate(tracks)}
     rails = {"VSS": 0.005, "VDD": 0.005}
-    row, gap = 1.0, 1.1
+    row, gap, hold_bar = 1.0, 1.1, 19.9
 
-    # Place each terminal on a stub up to its net's track. Short devices off the rails sit at the
-    # top of the row, so that the switch stubs beside the hold node stay short.
-    x, reach, well_edge = 1.6, {}, None
+    # Place each terminal on a stub up to its net's track, but join the hold node MG on a short
+    # bar under the switch. Short devices off the rails sit at the top of the row.
+    x, reach, well_edge, hold_start = 1.6, {}, None, None
     for name, kind, w, l, bottom, gate, top in devices:
-        if kind == "p" and well_edge is None:
-            well_edge = x - 0.6
+        if kind == "n" and well_edge is None:
+            well_edge = x - 0.5
+        if name == "xmem":
+            x += 0.3  # room for two gate contacts face to face
         low = 21.0 - l if bottom not in rails and l <= 2 else row
-        device = d.mos(kind, x, low, w, l, gate="right")
+        device = d.mos(kind, x, low, w, l, gate="left" if name == "xmem" else "right")
+        strip = device["bottom"]
         ends = [(top, device["top"].center().x, device["top"].center().y),
                 (gate, device["gate"].center().x, device["gate"].center().y)]
         if bottom in rails:
-            strip = device["bottom"]
             d.rect("m1", strip.left, rails[bottom] - 0.15, strip.right, strip.top)
+        elif bottom == "MG":
+            d.rect("m1", strip.left, hold_bar - 0.15, strip.right, strip.top)
+            hold_start = strip.left if hold_start is None else hold_start
         else:
-            strip = device["bottom"]
             d.rect("m1", x - 0.47, strip.bottom, strip.right, strip.top)
             ends.append((bottom, x - 0.32, strip.center().y))
         for net, at_x, at_y in ends:
-            d.wire("m1", [(at_x, at_y), (at_x, track_y[net])], 0.3)
-            d.via(at_x, track_y[net], "m1", "m2")
-            low, high = reach.get(net, (at_x, at_x))
-            reach[net] = (min(low, at_x), max(high, at_x))
+            if net == "MG" and at_y > hold_bar:
+                # a dummy's upper end: down its left side to the bar
+                d.rect("m1", x - 0.47, device["top"].bottom, device["top"].right, device["top"].top)
+                d.wire("m1", [(x - 0.32, at_y), (x - 0.32, hold_bar)], 0.3)
+            elif net == "MG":
+                d.wire("m1", [(at_x, at_y), (at_x, hold_bar)], 0.3)
+            else:
+                d.wire("m1", [(at_x, at_y), (at_x, track_y[net])], 0.3)
+                d.via(at_x, track_y[net], "m1", "m2")
+            low_x, high_x = reach.get(net, (at_x, at_x))
+            reach[net] = (min(low_x, at_x), max(high_x, at_x))
+        if name == "xmem":
+            hold_end = device["gate"].center().x
         x += w + gap
     right = x - gap
+    d.wire("m1", [(hold_start + 0.15, hold_bar), (hold_end, hold_bar)], 0.3)
 
     # the nets' tracks
-    for net, (low, high) in reach.items():
-        d.wire("m2", [(low, track_y[net]), (max(high, low + 0.5), track_y[net])], 0.3)
+    for net, (low_x, high_x) in reach.items():
+        if net != "MG":
+            d.wire("m2", [(low_x, track_y[net]), (max(high_x, low_x + 0.5), track_y[net])], 0.3)
 
-    # substrate taps on VSS below and above the n-channel devices, n-well and its tap on VDD
-    d.tap("p", 0.3, -0.2, well_edge - 0.7, 0.21)
-    d.rect("nwell", well_edge, -0.53, right + 1.6, 22.44)
-    d.tap("n", well_edge + 0.4, -0.2, right + 1.2, 0.21)
-    well_tap = (well_edge + 0.4, 21.7, right + 1.2, 22.11)
-    d.rect("tap", *well_tap)
-    d.ntap.insert(db.Box(*[grid(value) for value in well_tap]))
-    d.cuts("licon", well_tap[0] + 0.12, well_tap[1] + 0.12, well_tap[2] - 0.12, well_tap[3] - 0.12, 0.17, 0.17)
-    d.rect("li", well_tap[0], well_tap[1] + 0.12, well_tap[2], well_tap[3] - 0.12)
-    d.cuts("mcon", right + 0.85, well_tap[1] + 0.12, right + 1.15, well_tap[3] - 0.12, 0.17, 0.19)
-    d.wire("m1", [(right + 1.0, 0.005), (right + 1.0, 21.905)], 0.3)
-    top_tap = (0.3, 21.7, well_edge - 0.7, 22.11)
-    d.rect("tap", *top_tap)
-    d.ptap.insert(db.Box(*[grid(value) for value in top_tap]))
-    d.cuts("licon", top_tap[0] + 0.12, top_tap[1] + 0.12, top_tap[2] - 0.12, top_tap[3] - 0.12, 0.17, 0.17)
-    d.rect("li", top_tap[0], top_tap[1] + 0.12, top_tap[2], top_tap[3] - 0.12)
-    d.cuts("mcon", 0.35, top_tap[1] + 0.12, 0.65, top_tap[3] - 0.12, 0.17, 0.19)
-    d.wire("m1", [(0.5, 0.005), (0.5, 21.905)], 0.3)
+    # n-well on VDD at the left, substrate on VSS at the right, each tapped below and above the row
+    d.rect("nwell", -0.03, -0.53, well_edge, 22.44)
+    d.tap("n", 0.3, -0.2, well_edge - 0.4, 0.21)
+    d.tap("p", well_edge + 0.7, -0.2, right + 1.2, 0.21)
+    for kind, (x0, x1), line in (("n", (0.3, well_edge - 0.4), 0.5), ("p", (well_edge + 0.7, right + 1.2), right + 1.0)):
+        strip = (x0, 21.7, x1, 22.11)
+        d.rect("tap", *strip)
+        (d.ntap if kind == "n" else d.ptap).insert(db.Box(*[grid(value) for value in strip]))
+        d.cuts("licon", x0 + 0.12, 21.82, x1 - 0.12, 21.99, 0.17, 0.17)
+        d.rect("li", x0, 21.82, x1, 21.99)
+        d.cuts("mcon", line - 0.15, 21.82, line + 0.15, 21.99, 0.17, 0.19)
+        d.wire("m1", [(line, 0.005), (line, 21.905)], 0.3)
 
-    # capacitors over the row on one bottom plate on VSS, each top plate up to its track
-    plates = [("MG", 2.0, 22.4), ("VC", 25.24, 10.0), ("VS", 36.08, 10.0)]
-    for net, left, size in plates:
-        top_plate, _ = d.mim(left, 0.5, size, size)
-        tab = left + size / 2
-        d.wire("m4", [(tab, top_plate.top - 0.3), (tab, track_y[net])], 0.5)
+    # capacitors over the right of the row on one bottom plate on VSS
+    left = 19.7
+    hold_top, _ = d.mim(left, 0.5, 22.4, 22.4)
+    bias_top, _ = d.mim(left + 23.24, 0.5, 10.0, 10.0)
+    shield_top, _ = d.mim(left + 34.08, 0.5, 10.0, 10.0)
+    d.rect("m3", left - 0.2, -0.3, left + 44.28, 23.1)
+    d.via(left + 0.5, 0.005, "m1", "m3")
+
+    # hold capacitor to the bar beside the memory transistor, the others up to their tracks
+    d.wire("m4", [(hold_top.left + 0.3, 12.0), (hold_end, 12.0)], 0.5)
+    d.via(hold_end, 12.0, "m1", "m4")
+    for net, plate in (("VC", bias_top), ("VS", shield_top)):
+        tab = plate.center().x
+        d.wire("m4", [(tab, plate.top - 0.3), (tab, track_y[net])], 0.5)
         d.via(tab, track_y[net], "m2", "m4")
-        low, high = reach[net]
-        d.wire("m2", [(min(low, tab), track_y[net]), (max(high, tab), track_y[net])], 0.3)
-    d.rect("m3", 0.2, 0.3, 46.28, 23.1)
-    d.via(0.5, 12.0, "m1", "m3")
+        low_x, high_x = reach[net]
+        d.wire("m2", [(min(low_x, tab), track_y[net]), (max(high_x, tab), track_y[net])], 0.3)
 
     # ports
-    d.label("VSS", "m1", 2.0, 0.005)
-    d.label("VDD", "m1", right - 1.0, 0.005)
+    d.label("VDD", "m1", 1.0, 0.005)
+    d.label("VSS", "m1", right - 1.0, 0.005)
     for net in ("X5", "SUBOUT", "MEM5", "MEMB5", "DUMP5", "DUMPB5", "SUB5", "SUBB5", "NB", "NC"):
-        low, high = reach[net]
-        d.label(net, "m2", (low + high) / 2, track_y[net])
+        low_x, high_x = reach[net]
+        d.label(net, "m2", (low_x + high_x) / 2, track_y[net])
     return d
 
 
