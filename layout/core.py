@@ -35,7 +35,6 @@ class Drawing:
         self.shapes = defaultdict(db.Region)
         self.labels = []
         self.ndiff, self.pdiff, self.ntap, self.ptap = db.Region(), db.Region(), db.Region(), db.Region()
-        self.devices = []
 
     def rect(self, layer, x0, y0, x1, y1):
         box = db.Box(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1)))
@@ -65,23 +64,23 @@ class Drawing:
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
             self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
-    def via(self, x, y, lower, upper, pads=True):
-        """Stack vias from one metal up to another at a point."""
+    def via(self, x, y, lower, upper):
+        """Stack vias from one metal up to another at a point, with a pad on each metal."""
         for level in range(METALS.index(lower) + 1, METALS.index(upper) + 1):
             cut, size, _space, below, above = VIAS[METALS[level]]
             self.rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-            if pads:
-                self.rect(METALS[level - 1], x - below / 2, y - below / 2, x + below / 2, y + below / 2)
-                self.rect(METALS[level], x - above / 2, y - above / 2, x + above / 2, y + above / 2)
+            self.rect(METALS[level - 1], x - below / 2, y - below / 2, x + below / 2, y + below / 2)
+            self.rect(METALS[level], x - above / 2, y - above / 2, x + above / 2, y + above / 2)
 
     # devices
 
-    def mos(self, kind, x, y, w, l, gate=None, gate_y=None, poly_left=0.13, poly_right=0.13):
-        """A transistor with its channel at x..x+w, y..y+l: terminals 'bottom' and 'top' as met1 strips, 'gate' as a met1 pad."""
+    def mos(self, kind, x, y, w, l, gate=None, poly_left=0.13, poly_right=0.13):
+        """A transistor with its channel at x..x+w, y..y+l, its gate contact on one side or none.
+
+        Returns the ends 'bottom' and 'top' as met1 strips and the 'gate' as a met1 pad."""
         sd = 0.29
         diff = db.Region(self.rect("diff", x, y - sd, x + w, y + l + sd))
         (self.pdiff if kind == "p" else self.ndiff).insert(diff)
-        self.devices.append((kind, x, y, w, l))
         if gate == "right":
             poly_right = max(poly_right, 0.49)
         if gate == "left":
@@ -95,7 +94,7 @@ class Drawing:
             middle = low + 0.085
             strips[name] = self.rect("m1", x, middle - 0.15, x + w, middle + 0.15)
         if gate:
-            middle = gate_y if gate_y is not None else y + l / 2
+            middle = y + l / 2
             start = x + w + 0.235 if gate == "right" else x - 0.235 - 0.17
             self.poly_contact(start + 0.085, middle)
             strips["gate"] = db.Box(grid(start + 0.085 - 0.15), grid(middle - 0.18), grid(start + 0.085 + 0.15), grid(middle + 0.18))
@@ -185,7 +184,8 @@ class Drawing:
 
 def unit_row(d, columns, y, w, l, left_dummy, right_dummy):
     """A row of matched PMOS units on one gate, contacted at both ends, between two dummies tied to VDD."""
-    strips = [d.mos("p", x, y, w, l) for x in columns]
+    for x in columns:
+        d.mos("p", x, y, w, l)
     d.rect("poly", columns[0] - 0.49, y, columns[-1] + w + 0.49, y + l)
     d.poly_contact(columns[0] - 0.32, y + l / 2)
     d.poly_contact(columns[-1] + w + 0.32, y + l / 2)
@@ -195,7 +195,6 @@ def unit_row(d, columns, y, w, l, left_dummy, right_dummy):
         for end in ("bottom", "top"):
             strip = dummy[end]
             d.rect("m1", min(strip.left, line - 0.15), strip.bottom, max(strip.right, line + 0.15), strip.top)
-    return strips
 
 
 def mirror_1to5():
@@ -210,10 +209,8 @@ def mirror_1to5():
     lower_order = [0, 1, 2, 5, 3, 4]
     upper_order = lower_order[::-1]
 
-    strips = {}
-    for row, (y, order) in enumerate(zip(rows, (lower_order, upper_order))):
-        placed = unit_row(d, columns, y, unit_w, unit_l, left_dummy, right_dummy)
-        strips.update({(row, unit): strip for unit, strip in zip(order, placed)})
+    for y in rows:
+        unit_row(d, columns, y, unit_w, unit_l, left_dummy, right_dummy)
     for x in (left_dummy + unit_w + 0.32, right_dummy - 0.32):
         d.wire("m1", [(x, rows[0] - 0.145), (x, rows[1] + unit_l + 0.145)], 0.3)
 
@@ -239,10 +236,9 @@ def mirror_1to5():
     casc_w, casc_l = 8.0, 4.0
     casc_x = [0.7, 9.3, 17.9]
     row_a, row_b = 40.2, 45.4
-    cascode = {}
-    for unit, x in enumerate(casc_x):
-        cascode[unit] = d.mos("p", x, row_a, casc_w, casc_l)
-        cascode[unit + 3] = d.mos("p", x, row_b, casc_w, casc_l)
+    for x in casc_x:
+        d.mos("p", x, row_a, casc_w, casc_l)
+        d.mos("p", x, row_b, casc_w, casc_l)
     for y in (row_a, row_b):
         d.rect("poly", casc_x[0] - 0.13, y, casc_x[-1] + casc_w + 0.49, y + casc_l)
         d.poly_contact(casc_x[-1] + casc_w + 0.32, y + casc_l / 2)
@@ -348,7 +344,7 @@ def cmi_mirror():
 
     # Flank the diode unit and the x1 unit with x5 units, so the x5 group is centred on the row.
     order = [2, 3, 0, 4, 1, 5, 6]
-    units = dict(zip(order, unit_row(d, columns, row, unit_w, unit_l, left_dummy, right_dummy)))
+    unit_row(d, columns, row, unit_w, unit_l, left_dummy, right_dummy)
     for x in (left_dummy + unit_w + 0.32, right_dummy - 0.32):
         d.wire("m1", [(x, row - 0.145), (x, row + unit_l + 0.145)], 0.3)
     gate_left, gate_right = columns[0] - 0.32, columns[-1] + unit_w + 0.32
@@ -357,11 +353,10 @@ def cmi_mirror():
     casc_w, casc_l = 8.0, 4.0
     casc_x = [0.7, 9.3, 17.9, 26.5]
     row_a, row_b = 26.35, 31.55
-    cascode = {}
-    for unit, x in enumerate(casc_x):
-        cascode[unit] = d.mos("p", x, row_a, casc_w, casc_l)
-    for unit, x in zip((4, 5, 6), casc_x):
-        cascode[unit] = d.mos("p", x, row_b, casc_w, casc_l)
+    for x in casc_x:
+        d.mos("p", x, row_a, casc_w, casc_l)
+    for x in casc_x[:3]:
+        d.mos("p", x, row_b, casc_w, casc_l)
     d.rect("poly", casc_x[0] - 0.13, row_a, casc_x[3] + casc_w + 0.49, row_a + casc_l)
     d.rect("poly", casc_x[0] - 0.13, row_b, casc_x[2] + casc_w + 0.49, row_b + casc_l)
     vc_a = (casc_x[3] + casc_w + 0.32, row_a + casc_l / 2)
