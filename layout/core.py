@@ -100,6 +100,20 @@ class Drawing:
             strips["gate"] = db.Box(grid(start + 0.085 - 0.15), grid(middle - 0.18), grid(start + 0.085 + 0.15), grid(middle + 0.18))
         return {name: box.to_dtype(0.001) for name, box in strips.items()}
 
+    def mos_across(self, kind, x, y, w, l):
+        """A transistor with its channel across, at x..x+l, y..y+w, its gate contact above.
+
+        Returns the ends 'left' and 'right' as met1 strips and the 'gate' as a met1 pad."""
+        scratch = Drawing("across")
+        ends = scratch.mos(kind, 0, 0, w, l, gate="right")
+        turn = db.Trans(1, False, grid(x + l), grid(y))
+        for layer, region in scratch.shapes.items():
+            self.shapes[layer] += region.transformed(turn)
+        self.ndiff += scratch.ndiff.transformed(turn)
+        self.pdiff += scratch.pdiff.transformed(turn)
+        moved = turn.to_dtype(0.001)
+        return {"right": moved * ends["bottom"], "left": moved * ends["top"], "gate": moved * ends["gate"]}
+
     def poly_contact(self, x, y):
         """A poly contact centred at a point, with its npc, li and met1 pad; the poly around it is the caller's."""
         self.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
@@ -479,7 +493,7 @@ def memory():
         ("xdn", "n", 0.42, 0.5, "MG", "MEMB5", "MG"),
         ("xsn", "n", 0.84, 0.5, "MG", "MEM5", "M"),
         ("xmem", "n", 4, 20, "VSS", "MG", "D"),
-        ("xcas", "n", 20, 4, "D", "VC", "K"),
+        ("xcas", "n", 20, 4, "D", "VC", "K"),  # wide ones lie across the row
         ("xshd", "n", 2, 1, "K", "VS", "M"),
         ("xsx", "n", 2, 0.5, "M", "DUMPB5", "X5"),
         ("xsd", "n", 2, 0.5, "DMP", "DUMP5", "X5"),
@@ -505,6 +519,16 @@ def memory():
             well_edge = x - 0.5
         if name == "xmem":
             x += 0.3  # room for two gate contacts face to face
+        if w > 10:
+            x += 0.1
+            device = d.mos_across(kind, x, row, w, l)
+            for net, end in ((bottom, device["left"]), (top, device["right"]), (gate, device["gate"])):
+                d.wire("m1", [(end.center().x, end.top - 0.15), (end.center().x, track_y[net])], 0.3)
+                d.via(end.center().x, track_y[net], "m1", "m2")
+                low_x, high_x = reach.get(net, (end.center().x, end.center().x))
+                reach[net] = (min(low_x, end.center().x), max(high_x, end.center().x))
+            x += l + gap + 0.1
+            continue
         low = 21.0 - l if bottom not in rails and l <= 2 else row
         device = d.mos(kind, x, low, w, l, gate="left" if name == "xmem" else "right")
         strip = device["bottom"]
