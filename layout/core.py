@@ -100,12 +100,12 @@ class Drawing:
             strips["gate"] = db.Box(grid(start + 0.085 - 0.15), grid(middle - 0.18), grid(start + 0.085 + 0.15), grid(middle + 0.18))
         return {name: box.to_dtype(0.001) for name, box in strips.items()}
 
-    def mos_across(self, kind, x, y, w, l):
-        """A transistor with its channel across, at x..x+l, y..y+w, its gate contact above.
+    def mos_across(self, kind, x, y, w, l, gate="above"):
+        """A transistor with its channel across, at x..x+l, y..y+w, its gate contact above or below.
 
         Returns the ends 'left' and 'right' as met1 strips and the 'gate' as a met1 pad."""
         scratch = Drawing("across")
-        ends = scratch.mos(kind, 0, 0, w, l, gate="right")
+        ends = scratch.mos(kind, 0, 0, w, l, gate="right" if gate == "above" else "left")
         turn = db.Trans(1, False, grid(x + l), grid(y))
         for layer, region in scratch.shapes.items():
             self.shapes[layer] += region.transformed(turn)
@@ -113,6 +113,19 @@ class Drawing:
         self.pdiff += scratch.pdiff.transformed(turn)
         moved = turn.to_dtype(0.001)
         return {"right": moved * ends["bottom"], "left": moved * ends["top"], "gate": moved * ends["gate"]}
+
+    def mos_group(self, kind, x, y, w, l, count):
+        """count transistors of width w side by side on one gate, contacted on the right, their ends joined."""
+        for i in range(count):
+            self.mos(kind, x + i * (w + 0.6), y, w, l)
+        right = x + count * w + (count - 1) * 0.6
+        self.rect("poly", x - 0.13, y, right + 0.49, y + l)
+        self.poly_contact(right + 0.32, y + l / 2)
+        ends = {}
+        for name, middle in (("bottom", y - 0.145), ("top", y + l + 0.145)):
+            ends[name] = self.rect("m1", x, middle - 0.15, right, middle + 0.15).to_dtype(0.001)
+        ends["gate"] = db.DBox(right + 0.17, y + l / 2 - 0.18, right + 0.47, y + l / 2 + 0.18)
+        return ends
 
     def poly_contact(self, x, y):
         """A poly contact centred at a point, with its npc, li and met1 pad; the poly around it is the caller's."""
@@ -482,28 +495,28 @@ def cmi_mirror():
 def memory():
     d = Drawing("memory")
 
-    # name, type, w, l, bottom, gate, top: every device in one row. The switch and its half-size
-    # dummies are mirrored about the n-well edge, next to the memory transistor.
+    # name, type, w, l, bottom, gate, top, copies: every device in one row. The switch and its
+    # half-size dummies are mirrored about the n-well edge, next to the memory transistor.
     devices = [
-        ("xbsource", "p", 2, 8, "VDD", "P1", "VS"),
-        ("xbdiode", "p", 2, 8, "VDD", "P1", "P1"),
-        ("xsubp", "p", 2, 0.5, "SUBOUT", "SUBB5", "M"),
-        ("xsp", "p", 0.84, 0.5, "MG", "MEMB5", "M"),
-        ("xdp", "p", 0.42, 0.5, "MG", "MEM5", "MG"),
-        ("xdn", "n", 0.42, 0.5, "MG", "MEMB5", "MG"),
-        ("xsn", "n", 0.84, 0.5, "MG", "MEM5", "M"),
-        ("xmem", "n", 4, 20, "VSS", "MG", "D"),
-        ("xcas", "n", 20, 4, "D", "VC", "K"),  # wide ones lie across the row
-        ("xshd", "n", 2, 1, "K", "VS", "M"),
-        ("xsx", "n", 2, 0.5, "M", "DUMPB5", "X5"),
-        ("xsd", "n", 2, 0.5, "DMP", "DUMP5", "X5"),
-        ("xdd", "n", 4, 20, "VSS", "DMP", "DMP"),
-        ("xsubn", "n", 2, 0.5, "M", "SUB5", "SUBOUT"),
-        ("xbsink", "n", 2, 8, "VSS", "NB", "N1"),
-        ("xbcas", "n", 2, 2, "N1", "NC", "P1"),
-        ("xbshield", "n", 2, 8, "VC", "VS", "VS"),
-        ("xbupper", "n", 20, 4, "N2", "VC", "VC"),
-        ("xblower", "n", 4, 20, "VSS", "N2", "N2"),
+        ("xbsource", "p", 2, 1, "VDD", "P1", "VS", 4),
+        ("xbdiode", "p", 2, 1, "VDD", "P1", "P1", 1),
+        ("xsubp", "p", 2, 0.5, "SUBOUT", "SUBB5", "M", 1),
+        ("xsp", "p", 0.84, 0.5, "MG", "MEMB5", "M", 1),
+        ("xdp", "p", 0.42, 0.5, "MG", "MEM5", "MG", 1),
+        ("xdn", "n", 0.42, 0.5, "MG", "MEMB5", "MG", 1),
+        ("xsn", "n", 0.84, 0.5, "MG", "MEM5", "M", 1),
+        ("xmem", "n", 4, 20, "VSS", "MG", "D", 1),
+        ("xcas", "n", 20, 4, "D", "VC", "K", 1),
+        ("xshd", "n", 2, 1, "K", "VS", "M", 1),
+        ("xsx", "n", 2, 0.5, "M", "DUMPB5", "X5", 1),
+        ("xsd", "n", 2, 0.5, "DMP", "DUMP5", "X5", 1),
+        ("xdd", "n", 4, 20, "VSS", "DMP", "DMP", 1),
+        ("xsubn", "n", 2, 0.5, "M", "SUB5", "SUBOUT", 1),
+        ("xbsink", "n", 2, 8, "VSS", "NB", "N1", 4),
+        ("xbcas", "n", 2, 2, "N1", "NC", "P1", 4),
+        ("xbshield", "n", 4, 1, "VC", "VS", "VS", 1),
+        ("xbupper", "n", 20, 0.5, "N2", "VC", "VC", 2),
+        ("xblower", "n", 8, 6, "VSS", "N2", "N2", 1),
     ]
     tracks = ["D", "K", "M", "X5", "DMP", "SUBOUT", "N1", "N2", "P1", "DUMP5", "DUMPB5", "SUB5",
               "SUBB5", "MEM5", "MEMB5", "NB", "NC", "VC", "VS"]
@@ -511,26 +524,45 @@ def memory():
     rails = {"VSS": 0.005, "VDD": 0.005}
     row, gap, hold_bar = 1.0, 1.1, 19.9
 
+    def stub(net, at_x, at_y):
+        d.wire("m1", [(at_x, at_y), (at_x, track_y[net])], 0.3)
+        d.via(at_x, track_y[net], "m1", "m2")
+        low_x, high_x = reach.get(net, (at_x, at_x))
+        reach[net] = (min(low_x, at_x), max(high_x, at_x))
+
     # Place each terminal on a stub up to its net's track, but join the hold node MG on a short
     # bar under the switch. Short devices off the rails sit at the top of the row.
     x, reach, well_edge, hold_start = 1.6, {}, None, None
-    for name, kind, w, l, bottom, gate, top in devices:
+    for name, kind, w, l, bottom, gate, top, copies in devices:
         if kind == "n" and well_edge is None:
             well_edge = x - 0.5
         if name == "xmem":
             x += 0.3  # room for two gate contacts face to face
-        if w > 10:
-            x += 0.1
-            device = d.mos_across(kind, x, row, w, l)
-            for net, end in ((bottom, device["left"]), (top, device["right"]), (gate, device["gate"])):
-                d.wire("m1", [(end.center().x, end.top - 0.15), (end.center().x, track_y[net])], 0.3)
-                d.via(end.center().x, track_y[net], "m1", "m2")
-                low_x, high_x = reach.get(net, (end.center().x, end.center().x))
-                reach[net] = (min(low_x, end.center().x), max(high_x, end.center().x))
-            x += l + gap + 0.1
+
+        # lay the wide ones across the row, as fingers of w=20
+        if w >= 20:
+            for _ in range(copies):
+                x += 0.1
+                below = l < 1
+                device = d.mos_across(kind, x, row, w, l, gate="below" if below else "above")
+                stub(bottom, device["left"].center().x, device["left"].top - 0.15)
+                stub(top, device["right"].center().x, device["right"].top - 0.15)
+                if below:
+                    # a short gate's contact lies under the channel, joined to the drain on its right
+                    pad = device["gate"]
+                    d.rect("m1", pad.left, pad.bottom, device["right"].right, pad.top)
+                    d.rect("m1", device["right"].left, pad.bottom, device["right"].right, device["right"].bottom + 0.3)
+                else:
+                    stub(gate, device["gate"].center().x, device["gate"].top - 0.15)
+                x += l + gap + 0.1
             continue
+
         low = 21.0 - l if bottom not in rails and l <= 2 else row
-        device = d.mos(kind, x, low, w, l, gate="left" if name == "xmem" else "right")
+        if copies > 1:
+            device = d.mos_group(kind, x, low, w, l, copies)
+            w = copies * w + (copies - 1) * 0.6
+        else:
+            device = d.mos(kind, x, low, w, l, gate="left" if name == "xmem" else "right")
         strip = device["bottom"]
         ends = [(top, device["top"].center().x, device["top"].center().y),
                 (gate, device["gate"].center().x, device["gate"].center().y)]
@@ -550,10 +582,7 @@ def memory():
             elif net == "MG":
                 d.wire("m1", [(at_x, at_y), (at_x, hold_bar)], 0.3)
             else:
-                d.wire("m1", [(at_x, at_y), (at_x, track_y[net])], 0.3)
-                d.via(at_x, track_y[net], "m1", "m2")
-            low_x, high_x = reach.get(net, (at_x, at_x))
-            reach[net] = (min(low_x, at_x), max(high_x, at_x))
+                stub(net, at_x, at_y)
         if name == "xmem":
             hold_end = device["gate"].center().x
         x += w + gap
@@ -579,7 +608,7 @@ def memory():
         d.wire("m1", [(line, 0.005), (line, 21.905)], 0.3)
 
     # capacitors over the right of the row on one bottom plate on VSS
-    left = 19.7
+    left = hold_end + 1.8
     hold_top, _ = d.mim(left, 0.5, 22.4, 22.4)
     bias_top, _ = d.mim(left + 23.24, 0.5, 10.0, 10.0)
     shield_top, _ = d.mim(left + 34.08, 0.5, 10.0, 10.0)
