@@ -114,17 +114,22 @@ class Drawing:
         moved = turn.to_dtype(0.001)
         return {"right": moved * ends["bottom"], "left": moved * ends["top"], "gate": moved * ends["gate"]}
 
-    def mos_group(self, kind, x, y, w, l, count):
-        """count transistors of width w side by side on one gate, contacted on the right, their ends joined."""
+    def mos_group(self, kind, x, y, w, l, count, gate="right"):
+        """count transistors of width w side by side on one gate, contacted on one side, their ends joined."""
         for i in range(count):
             self.mos(kind, x + i * (w + 0.6), y, w, l)
         right = x + count * w + (count - 1) * 0.6
-        self.rect("poly", x - 0.13, y, right + 0.49, y + l)
-        self.poly_contact(right + 0.32, y + l / 2)
+        if gate == "right":
+            self.rect("poly", x - 0.13, y, right + 0.49, y + l)
+            contact = right + 0.32
+        else:
+            self.rect("poly", x - 0.49, y, right + 0.13, y + l)
+            contact = x - 0.32
+        self.poly_contact(contact, y + l / 2)
         ends = {}
         for name, middle in (("bottom", y - 0.145), ("top", y + l + 0.145)):
             ends[name] = self.rect("m1", x, middle - 0.15, right, middle + 0.15).to_dtype(0.001)
-        ends["gate"] = db.DBox(right + 0.17, y + l / 2 - 0.18, right + 0.47, y + l / 2 + 0.18)
+        ends["gate"] = db.DBox(contact - 0.15, y + l / 2 - 0.18, contact + 0.15, y + l / 2 + 0.18)
         return ends
 
     def poly_contact(self, x, y):
@@ -518,7 +523,7 @@ def memory():
         ("xbupper", "n", 20, 0.5, "N2", "VC", "VC", 2),
         ("xblower", "n", 8, 6, "VSS", "N2", "N2", 1),
     ]
-    tracks = ["D", "K", "M", "X5", "DMP", "SUBOUT", "N1", "N2", "P1", "DUMP5", "DUMPB5", "SUB5",
+    tracks = ["D", "K", "M", "X5", "DMP", "SUBOUT", "N2", "P1", "DUMP5", "DUMPB5", "SUB5",
               "SUBB5", "MEM5", "MEMB5", "NB", "NC", "VC", "VS"]
     track_y = {net: 22.6 + 0.6 * n for n, net in enumerate(tracks)}
     rails = {"VSS": 0.005, "VDD": 0.005}
@@ -536,7 +541,7 @@ def memory():
     for name, kind, w, l, bottom, gate, top, copies in devices:
         if kind == "n" and well_edge is None:
             well_edge = x - 0.5
-        if name == "xmem":
+        if name in ("xmem", "xbsink"):
             x += 0.3  # room for two gate contacts face to face
 
         # lay the wide ones across the row, as fingers of w=20
@@ -559,7 +564,13 @@ def memory():
 
         low = 21.0 - l if bottom not in rails and l <= 2 else row
         if copies > 1:
-            device = d.mos_group(kind, x, low, w, l, copies)
+            device = d.mos_group(kind, x, low, w, l, copies, gate="left" if name == "xbsink" else "right")
+            if name == "xbcas":
+                # the sink's drains straight up to the cascode's sources
+                for i in range(copies):
+                    middle = x + i * (w + 0.6) + w / 2
+                    d.wire("m1", [(middle, sink_top), (middle, device["bottom"].center().y)], 0.3)
+                bottom = "N1 joined"
             w = copies * w + (copies - 1) * 0.6
         else:
             device = d.mos(kind, x, low, w, l, gate="left" if name == "xmem" else "right")
@@ -571,10 +582,14 @@ def memory():
         elif bottom == "MG":
             d.rect("m1", strip.left, hold_bar - 0.15, strip.right, strip.top)
             hold_start = strip.left if hold_start is None else hold_start
+        elif bottom == "N1 joined":
+            pass
         else:
             d.rect("m1", x - 0.47, strip.bottom, strip.right, strip.top)
             ends.append((bottom, x - 0.32, strip.center().y))
         for net, at_x, at_y in ends:
+            if net == "N1":
+                continue
             if net == "MG" and at_y > hold_bar:
                 # a dummy's upper end: down its left side to the bar
                 d.rect("m1", x - 0.47, device["top"].bottom, device["top"].right, device["top"].top)
@@ -585,6 +600,10 @@ def memory():
                 stub(net, at_x, at_y)
         if name == "xmem":
             hold_end = device["gate"].center().x
+        if name == "xbsink":
+            # stack the cascodes over the sinks, N1 between them
+            sink_top = device["top"].center().y
+            continue
         x += w + gap
     right = x - gap
     d.wire("m1", [(hold_start + 0.15, hold_bar), (hold_end, hold_bar)], 0.3)
