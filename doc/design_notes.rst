@@ -100,3 +100,34 @@ into its drain. A 25 nA unit read through such a cascode gave 117 nA with the dr
 0.5 V on 5 V (scratch run), so no PMOS cascode of that size carries a large drop here. 5 V cascodes with 3 V or more across them showed up to
 0.8 % of impact-ionization current in scratch runs of the cells alone. memory and mirror_1to5 carry a second, small cascode on a
 fixed level to split the drop.
+
+Memory cascode bias settled 55 us after enable
+----------------------------------------------
+
+From a zero state the memory's cascode bias VC reached its final 1.69 V only about 55 us
+after EN at tt (0.11 V at 10 us, 0.85 V at 28 us, in a rerun of the start-up deck with VC
+and VS saved). One 25 nA unit charged about 0.7 pF: the two 100 um2 MIM bypasses and the
+gates of xcas and xbupper. Frame 1 then memorised with the memory drain near 0 V.
+
+A first fix mirrored the unit eight times into the stack through long devices. It ran at
+52 nA instead of 200 nA, because a w=1 diode has a narrow-width threshold shift, and P1 then
+carried eight long gates on 25 nA, so VC still took 11.6 us. The generator now takes 100 nA
+from four unit sinks into a short diode, mirrors it four times to 400 nA, and the stack
+devices are scaled to 16 times the W/L they had, so VC and VS stay near their old levels
+with little gate on VC. The start-up deck gives VC within 2 % about 3 us after EN at tt,
+4 us at sf_cold and 6 us at ss_cold. The memory bench (``sim memory`` at 150 nA and
+2.5 uA, five corners) gives a held error of -0.35 to +0.16 % and 185 to 280 mV across the
+cascode at 150 nA, against 170 to 181 mV before.
+
+Bias sweep fell back on gmin stepping
+-------------------------------------
+
+The bias row's DC sweep took about 6 minutes of CPU a corner. Under the compatibility mode
+that signoff sets for ngspice (ngbehavior=hsa), every point of the sweep needed dynamic gmin
+stepping, while the same deck without that setting needed it at 6 of 151 points. More
+Newton iterations (itl2 of 400 and 2000), a smaller gmin, and closing MEM and SMP in the
+static state changed nothing. A slow 200 us ramp in a transient is no substitute, because
+the loop lags by 2 mV at zero detector current, where MIN carries only the keep-alive. The
+sweep now steps 50 nA. The 10 nA sweep had its extremes at its two ends at every corner,
+and the 50 nA sweep gives the same figures (1.1984 to 1.2433 mV, ``sim bias`` at the five
+corners) in 71 s of CPU a corner.
