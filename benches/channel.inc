@@ -1,16 +1,19 @@
 * heskim channel fixture
 
 * supplies
-vdd VDD 0 {vdd}
-vddd VDDD 0 {vddd}
+* A transient starts with every source at 0 V, so its operating point is the
+* channel's zero state, and the sources step up in 1 ns. DC analyses and .noise
+* use the dc values.
+vdd VDD 0 dc {vdd} pwl(0 0 1n {vdd})
+vddd VDDD 0 dc {vddd} pwl(0 0 1n {vddd})
 
 * bias reference, 0.6 V through 1 kOhm
-vref_source REFS 0 0.6
+vref_source REFS 0 dc 0.6 pwl(0 0 1n 0.6)
 rref_source REFS VREF 1k
 
 * detector shunt and capacitance; each bench adds its own photocurrent sink on DET
 rdetector DET DRET 1meg
-vdetector_return DRET 0 0.6
+vdetector_return DRET 0 dc 0.6 pwl(0 0 1n 0.6)
 cdetector DET 0 1p
 
 * coarse skim voltage below VDD through 10 kOhm

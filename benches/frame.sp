@@ -11,20 +11,20 @@
 
 * detector current: 50 nA reference, then 1 uA, 100 nA and 500 nA, signal from h10 of every third frame
 idetector DET 0 pwl(
-+ 0 50n {tf2+t_h10} 50n {tf2+t_h10+t_edge} 550n
++ 0 0 1n 50n {tf2+t_h10} 50n {tf2+t_h10+t_edge} 550n
 + {tf3} 550n {tf3+t_edge} 1u {tf5+t_h10} 1u {tf5+t_h10+t_edge} 1.5u
 + {tf6} 1.5u {tf6+t_edge} 100n {tf8+t_h10} 100n {tf8+t_h10+t_edge} 600n
 + {tf9} 600n {tf9+t_edge} 500n {tf11+t_h10} 500n {tf11+t_h10+t_edge} 1u
 + {tf12} 1u {tf12+t_edge} 500n)
 
 * coarse skim: off for the reference, then half of each background
-xsetting_1u SET1 VDD skim_setting target=500n
-xsetting_100n SET2 VDD skim_setting target=50n
-xsetting_500n SET3 VDD skim_setting target=250n
+xsetting_1u SET1 SETTING_VDD skim_setting target=500n
+xsetting_100n SET2 SETTING_VDD skim_setting target=50n
+xsetting_500n SET3 SETTING_VDD skim_setting target=250n
 vwindow_1u WIN1 0 pwl(0 0 {tf3} 0 {tf3+t_edge} 1 {tf6} 1 {tf6+t_edge} 0)
 vwindow_100n WIN2 0 pwl(0 0 {tf6} 0 {tf6+t_edge} 1 {tf9} 1 {tf9+t_edge} 0)
 vwindow_500n WIN3 0 pwl(0 0 {tf9} 0 {tf9+t_edge} 1)
-bskim VDD SKIMS v = v(SET1)*v(WIN1) + v(SET2)*v(WIN2) + v(SET3)*v(WIN3)
+bskim SKIMS 0 v = max(v(VDD) - v(SET1)*v(WIN1) - v(SET2)*v(WIN2) - v(SET3)*v(WIN3), 0)
 
 .control
 set num_threads=1
@@ -37,10 +37,11 @@ meas tran vsg_100n_v find v(set2) at=1u
 meas tran vsg_500n_v find v(set3) at=1u
 
 * check the frame timing the stimulus assumes
-meas tran t_first_h12 when v(l_rst)=0.8 fall=1
-if abs(t_first_h12 - 9u) > 50n
-  echo "Error: the first frame's h12 is not at 9 us, so the stimulus misses its frames"
-end
+* The window holds only a first h12 within 50 ns of 9 us. Otherwise the measure
+* fails, and the print below rests on it, so the run is void.
+meas tran t_first_h12 when v(l_rst)=0.8 fall=1 from=8.95u to=9.05u
+let h12_offset_ns = 1e9 * (t_first_h12 - 9u)
+print h12_offset_ns
 
 * read each measured frame against its reset level
 meas tran t_reset_ref when v(l_rst)=0.8 fall=3

@@ -7,28 +7,30 @@
 * frames 0 and 1 settle; frames 2 to 7 carry 0 to 500 nA from h10 to the next h0
 .param background=500n t_edge=50n t_h10=5u
 .func start(n) {t_frame0+n*t_frame}
-idetector DET 0 pwl(0 {background}
+idetector DET 0 pwl(0 0 1n {background}
 + {start(3)+t_h10} {background} {start(3)+t_h10+t_edge} {background+100n} {start(4)} {background+100n} {start(4)+t_edge} {background}
 + {start(4)+t_h10} {background} {start(4)+t_h10+t_edge} {background+200n} {start(5)} {background+200n} {start(5)+t_edge} {background}
 + {start(5)+t_h10} {background} {start(5)+t_h10+t_edge} {background+300n} {start(6)} {background+300n} {start(6)+t_edge} {background}
 + {start(6)+t_h10} {background} {start(6)+t_h10+t_edge} {background+400n} {start(7)} {background+400n} {start(7)+t_edge} {background}
 + {start(7)+t_h10} {background} {start(7)+t_h10+t_edge} {background+500n} {start(8)} {background+500n} {start(8)+t_edge} {background})
 
-* coarse skim at half the background
-xsetting SET VDD skim_setting target={background/2}
-bskim VDD SKIMS v = v(SET)
+* coarse skim at half the background, from a replica settled before the transient
+xsetting SET SETTING_VDD skim_setting target={background/2}
+bskim SKIMS 0 v = max(v(VDD) - v(SET), 0)
 
 .control
 set num_threads=1
 save v(out) v(l_rst) v(l_smp) v(set)
 
-* run eight frames and read frame 8's sample
+* run eight frames from a zero state and read frame 8's sample
 tran 100n 136.2u
 
-meas tran t_first_h12 when v(l_rst)=0.8 fall=1
-if abs(t_first_h12 - 9u) > 50n
-  echo "Error: the first frame's h12 is not at 9 us, so the stimulus misses its frames"
-end
+* check the frame timing the stimulus assumes
+* The window holds only a first h12 within 50 ns of 9 us. Otherwise the measure
+* fails, and the print below rests on it, so the run is void.
+meas tran t_first_h12 when v(l_rst)=0.8 fall=1 from=8.95u to=9.05u
+let h12_offset_ns = 1e9 * (t_first_h12 - 9u)
+print h12_offset_ns
 
 * read frames 2 to 7
 let swings = vector(6)

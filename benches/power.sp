@@ -5,17 +5,17 @@
 .include skim_setting.inc
 
 .param background=1u
-idetector DET 0 dc {background}
+idetector DET 0 pwl(0 0 1n {background})
 
-* coarse skim at half the background
-xsetting SET VDD skim_setting target={background/2}
-bskim VDD SKIMS v = v(SET)
+* coarse skim at half the background, from a replica settled before the transient
+xsetting SET SETTING_VDD skim_setting target={background/2}
+bskim SKIMS 0 v = max(v(VDD) - v(SET), 0)
 
 .control
 set num_threads=1
 save v(l_rst) v(set) i(vdd) i(vddd) v(vdd) v(vddd)
 
-* average both supplies over frame 2, from h12 to h12
+* average both supplies over frame 2, from h12 to h12, after a zero-state start
 tran 100n 44u
 meas tran t_start when v(l_rst)=0.8 fall=2
 meas tran t_stop when v(l_rst)=0.8 fall=3
