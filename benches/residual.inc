@@ -4,15 +4,15 @@
 .include sequenced.inc
 .include skim_setting.inc
 
-* frames 0 and 1 settle, frame 2 is read, frame 3 adds a known signal for the gain
-.param tf3={t_frame0+3*t_frame} tf4={t_frame0+4*t_frame}
+* frames 0 to 3 carry the background alone, frame 4 adds a known signal for the gain
+.param tf4={t_frame0+4*t_frame} tf5={t_frame0+5*t_frame}
 .param t_edge=50n t_h10=5u calibration=200n
-idetector DET 0 pwl(0 {background} {tf3+t_h10} {background} {tf3+t_h10+t_edge} {background+calibration}
-+ {tf4} {background+calibration} {tf4+t_edge} {background})
+idetector DET 0 pwl(0 0 1n {background} {tf4+t_h10} {background} {tf4+t_h10+t_edge} {background+calibration}
++ {tf5} {background+calibration} {tf5+t_edge} {background})
 
-* coarse skim at half the background, set before the transient
-xsetting SET VDD skim_setting target={background/2}
-bskim VDD SKIMS v = v(SET)
+* coarse skim at half the background, from a replica settled before the transient
+xsetting SET SETTING_VDD skim_setting target={background/2}
+bskim SKIMS 0 v = max(v(VDD) - v(SET), 0)
 
 * background and calibration values for the control block
 vbackground_value BGV 0 {background}
@@ -20,50 +20,47 @@ vcalibration_value CALV 0 {calibration}
 
 .control
 set num_threads=1
-save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv)
-save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xreturn.xs5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc6.msky130_fd_pr__pfet_g5v0d10v5[id] v(xdut.xmemory.mg)
+save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv) v(xdut.vint) v(xdut.xintegrator.hold)
+save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xreturn.xs5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc6.msky130_fd_pr__pfet_g5v0d10v5[id] v(xdut.xmemory.mg)
 
-* run four frames and read frame 4's sample
-tran 100n 72.2u
+* run five frames from a zero state and read frame 4's sample
+tran 100n 88.2u
 
-meas tran t_first_h12 when v(l_rst)=0.8 fall=1
-if abs(t_first_h12 - 9u) > 50n
-  echo "Error: the first frame's h12 is not at 9 us, so the stimulus misses its frames"
+* check the frame timing the stimulus assumes
+* The window holds only a first h12 within 50 ns of 9 us. Otherwise the measure
+* fails, and the print below rests on it, so the run is void.
+meas tran t_first_h12 when v(l_rst)=0.8 fall=1 from=8.95u to=9.05u
+let h12_offset_ns = 1e9 * (t_first_h12 - 9u)
+print h12_offset_ns
+
+* read the swing of frames 0 to 4
+let swings = vector(5)
+let resets = vector(5)
+let holds = vector(5)
+let index = 0
+while index < 5
+  let edge = index + 1
+  meas tran t_reset when v(l_rst)=0.8 fall=$&edge
+  meas tran t_hold when v(l_smp)=0.8 fall=$&edge
+  let at_level = t_reset - 20n
+  let at_read = t_hold + 5u
+  meas tran level find v(out) at=$&at_level
+  meas tran reading find v(out) at=$&at_read
+  let swings[index] = reading - level
+  let resets[index] = t_reset
+  let holds[index] = t_hold
+  let index = index + 1
 end
-
-* read the swing of frames 0 to 3
-meas tran t_reset_0 when v(l_rst)=0.8 fall=1
-meas tran t_reset_1 when v(l_rst)=0.8 fall=2
-meas tran t_reset_2 when v(l_rst)=0.8 fall=3
-meas tran t_reset_3 when v(l_rst)=0.8 fall=4
-meas tran t_hold_0 when v(l_smp)=0.8 fall=1
-meas tran t_hold_1 when v(l_smp)=0.8 fall=2
-meas tran t_hold_2 when v(l_smp)=0.8 fall=3
-meas tran t_hold_3 when v(l_smp)=0.8 fall=4
-let at_level_0 = t_reset_0 - 20n
-let at_level_1 = t_reset_1 - 20n
-let at_level_2 = t_reset_2 - 20n
-let at_level_3 = t_reset_3 - 20n
-let at_read_0 = t_hold_0 + 5u
-let at_read_1 = t_hold_1 + 5u
-let at_read_2 = t_hold_2 + 5u
-let at_read_3 = t_hold_3 + 5u
-meas tran level_0 find v(out) at=$&at_level_0
-meas tran level_1 find v(out) at=$&at_level_1
-meas tran level_2 find v(out) at=$&at_level_2
-meas tran level_3 find v(out) at=$&at_level_3
-meas tran read_0 find v(out) at=$&at_read_0
-meas tran read_1 find v(out) at=$&at_read_1
-meas tran read_2 find v(out) at=$&at_read_2
-meas tran read_3 find v(out) at=$&at_read_3
-let swing_frame0_mv = 1000 * (read_0 - level_0)
-let swing_frame1_mv = 1000 * (read_1 - level_1)
-let swing_frame2_mv = 1000 * (read_2 - level_2)
-let swing_frame3_mv = 1000 * (read_3 - level_3)
-print swing_frame0_mv swing_frame1_mv swing_frame2_mv swing_frame3_mv
+let swing_frame0_mv = 1000 * swings[0]
+let swing_frame1_mv = 1000 * swings[1]
+let swing_frame2_mv = 1000 * swings[2]
+let swing_frame3_mv = 1000 * swings[3]
+let swing_frame4_mv = 1000 * swings[4]
+print swing_frame0_mv swing_frame1_mv swing_frame2_mv swing_frame3_mv swing_frame4_mv
 
 * input node settling: XIN at h12 against the end of integration
-let at_end_2 = t_hold_2 - 20n
+let t_reset_2 = resets[2]
+let at_end_2 = holds[2] - 20n
 meas tran xin_h12 find v(xdut.xin) at=$&t_reset_2
 meas tran xin_end find v(xdut.xin) at=$&at_end_2
 meas tran ng_h12 find v(xdut.ng) at=$&t_reset_2
@@ -105,15 +102,76 @@ let memory_gate_step_mv = 1000 * (memory_gate_after - memory_gate_before)
 print min_h9_na x5_h9_na keepalive_sink_na keepalive_copy_na
 print return_h9_na return_h11_na return_h12_na return_h14_na memory_gate_step_mv
 
-* residual from frame 2, scaled by the gain that frame 3's known signal shows
+* gain from frame 4's known signal, which assumes frame 4 has frame 3's residual
 let background_a = v(bgv)[0]
-let gain_v_per_a = (swing_frame3_mv - swing_frame2_mv) / 1000 / v(calv)[0]
-let residual_na = 1e9 * swing_frame2_mv / 1000 / gain_v_per_a
-let residual_pct = 100 * residual_na * 1e-9 / background_a
+let gain_v_per_a = (swings[4] - swings[3]) / v(calv)[0]
+
+* expected gain from the same run: follower gain times integration time over capacitance
+* Every quantity comes from frame 4's integration, inside a window that leaves
+* out the reset and sample edges. The capacitance is the charge that x1 puts on
+* VINT, less the keep-alive copy, over the rise of VINT, so it holds the hold
+* capacitor and every parasitic. The x1 gain scales the detector current to x1.
+let window_start = resets[4] + 1u
+let window_stop = holds[4] - 0.5u
+let integration_s = holds[4] - resets[4]
+let x1_current = abs(@m.xdut.xmirror.xc1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let diode_current = abs(@m.xdut.xmirror.xc0.msky130_fd_pr__pfet_g5v0d10v5[id])
+let vint_current = x1_current - keepalive_copy
+meas tran vint_charge integ vint_current from=$&window_start to=$&window_stop
+meas tran x1_charge integ x1_current from=$&window_start to=$&window_stop
+meas tran diode_charge integ diode_current from=$&window_start to=$&window_stop
+meas tran vint_start find v(xdut.vint) at=$&window_start
+meas tran vint_stop find v(xdut.vint) at=$&window_stop
+meas tran hold_start find v(xdut.xintegrator.hold) at=$&window_start
+meas tran hold_stop find v(xdut.xintegrator.hold) at=$&window_stop
+meas tran out_start find v(out) at=$&window_start
+meas tran out_stop find v(out) at=$&window_stop
+let capacitance_pf = 1e12 * vint_charge / (vint_stop - vint_start)
+let follower_gain = (out_stop - out_start) / (hold_stop - hold_start)
+let x1_gain = x1_charge / diode_charge
+let expected_v_per_a = follower_gain * x1_gain * integration_s / (1e-12 * capacitance_pf)
+let gain_error_pct = 100 * (gain_v_per_a / expected_v_per_a - 1)
+print capacitance_pf follower_gain x1_gain expected_v_per_a gain_v_per_a gain_error_pct
+
+* residual of each background-only frame, against the larger of 2 % of background and 3 nA
 let allowed_a = 0.02 * background_a
 if allowed_a < 3n
   let allowed_a = 3n
 end
-let residual_ratio = abs(residual_na * 1e-9) / allowed_a
-print gain_v_per_a residual_na residual_pct residual_ratio
+let ratios = abs(swings[0,3] / gain_v_per_a) / allowed_a
+
+* count the frames after enable that are not valid
+* A frame is valid when it and every later background-only frame meet the
+* residual limit. Frames 0 to 3 are read, so 4 means none is valid.
+let invalid_frames = 0
+let index = 0
+while index < 4
+  if ratios[index] > 1
+    let invalid_frames = index + 1
+  end
+  let index = index + 1
+end
+print invalid_frames
+
+* residual from frames 2 and 3, the first two that a reader may use
+let residual_na = 1e9 * swings[2] / gain_v_per_a
+let residual_pct = 100 * residual_na * 1e-9 / background_a
+let residual_ratio = ratios[2]
+print residual_na residual_pct residual_ratio
+let residual_na = 1e9 * swings[3] / gain_v_per_a
+let residual_ratio = ratios[3]
+print residual_na residual_ratio
+
+* void the run when the gain or the frames it rests on cannot be trusted
+* The calibration is off when frame 4 does not carry frame 3's residual, and the
+* residual is no single figure when two background-only frames differ by more
+* than its limit. Either line starts with Error, which voids the run.
+let frame_difference_na = 1e9 * abs(swings[3] - swings[2]) / gain_v_per_a
+print frame_difference_na
+if abs(gain_error_pct) > 2
+  echo "Error: the calibrated gain is $&gain_error_pct % off the gain from capacitance and follower, more than 2 %"
+end
+if frame_difference_na > 1e9 * allowed_a
+  echo "Error: frames 2 and 3 differ by $&frame_difference_na nA, more than the residual limit"
+end
 .endc
