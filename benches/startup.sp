@@ -1,4 +1,4 @@
-* heskim bias start-up from a zero state
+* heskim start-up from a zero state
 
 .include channel.inc
 
@@ -20,17 +20,58 @@ vtiming TIMING 0 {t_enable}
 
 .control
 set num_threads=1
-save v(xdut.xbias.src) v(timing)
+save v(timing) v(vdd) v(xdut.xbias.src) v(xdut.nb) v(xdut.nc) v(xdut.pb) v(xdut.pc)
+save v(xdut.xmemory.vc) v(xdut.xmemory.vs) v(xdut.xmemory.n2) v(xdut.xmemory.p1)
+save v(xdut.xamplifier.pd) v(xdut.xamplifier.pdmid) v(xdut.xamplifier.floor)
+save v(xdut.xmirror.g) v(xdut.xmirror.vc) v(xdut.xreturn.g)
 
 * start every node from zero
-tran 5n 40u uic
+tran 20n 150u uic
 let enable_s = v(timing)[0]
+let stop_s = time[length(time) - 1]
 
-* the core current is the drop on its resistor over that resistor
-let core = v(xdut.xbias.src)
-meas tran core_final avg core from=35u to=40u
-let core_error = abs(core / core_final - 1)
-meas tran t_core when core_error=0.02 cross=last
-let settle_us = 1e6 * (t_core - enable_s)
-print core_final settle_us
+* every node that a block biases for itself
+* The bias core is read as the drop on its resistor. Nodes that bias PMOS
+* devices are counted from VDD, so 2 % is 2 % of their source-gate voltage.
+set nodes = ( xdut.xbias.src xdut.nb xdut.nc xdut.pb xdut.pc xdut.xmemory.vc xdut.xmemory.vs xdut.xmemory.n2 xdut.xmemory.p1 xdut.xamplifier.pd xdut.xamplifier.pdmid xdut.xamplifier.floor xdut.xmirror.g xdut.xmirror.vc xdut.xreturn.g )
+set labels = ( core nb nc pb pc memory_vc memory_vs memory_n2 memory_p1 amplifier_pd amplifier_pdmid amplifier_floor mirror_g mirror_vc return_g )
+set from_vdd = ( 0 0 0 1 1 0 0 0 1 1 1 0 1 1 1 )
+
+* time each node into 2 % of its final value
+* The final value is the mean of the last 5 us. A node whose mean over the 5 us
+* before differs by more than 0.2 % is still moving, so its final value is not
+* known and the run is voided.
+let final_from = stop_s - 5u
+let earlier_from = stop_s - 10u
+let settle_us = 0
+let index = 1
+while index <= 15
+  set node = $nodes[$&index]
+  set label = $labels[$&index]
+  set vdd_side = $from_vdd[$&index]
+  if $vdd_side = 1
+    let level = v(vdd) - v($node)
+  else
+    let level = v($node)
+  end
+  meas tran final_level avg level from=$&final_from to=$&stop_s
+  meas tran earlier_level avg level from=$&earlier_from to=$&final_from
+  let drift_pct = 100 * abs(earlier_level / final_level - 1)
+  if drift_pct > 0.2
+    echo "Error: $label still moves by $&drift_pct % over the last 10 us, so its final value is not known"
+  end
+  let outside = abs(level / final_level - 1) gt 0.02
+  let last_outside_s = vecmax(time * outside)
+  let node_us = 1e6 * (last_outside_s - enable_s)
+  if node_us < 0
+    let node_us = 0
+  end
+  let settle_us_$label = node_us
+  print settle_us_$label
+  if node_us > settle_us
+    let settle_us = node_us
+  end
+  let index = index + 1
+end
+print settle_us
 .endc
