@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/heskim.toml
 VVP := build/rtl/sequencer.vvp
 
-.PHONY: all sequencer sequencer-bench frame pytest test lock clean
+.PHONY: all sequencer sequencer-bench frame crossings pytest test lock clean
 
 all: sequencer
 
@@ -25,6 +25,24 @@ sequencer-bench: rtl/sequencer.sv rtl/sequencer_tb.sv
 # Run one frame pattern of the channel at typical
 frame: sequencer
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
+
+# Run each block's shortest bench at the corner crossings, one corner at a time
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_cold_passives_low fast_hot_passives_high
+
+crossings:
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  for bench in shifter startup bias range; do \
+	    echo "== $$bench at $$corner"; \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench.$$corner || status=1; \
+	  done; \
+	  echo "== loop at $$corner"; \
+	  $(SIGNOFF) sim $(CROSSINGS) loop --corner $$corner --at iin=20n,1.5u --out build/crossings/loop.$$corner || status=1; \
+	  echo "== mirror_loop at $$corner"; \
+	  $(SIGNOFF) sim $(CROSSINGS) mirror_loop --corner $$corner --at mirror_current=20n,1.55u --out build/crossings/mirror_loop.$$corner || status=1; \
+	  echo "== memory at $$corner"; \
+	  $(SIGNOFF) sim $(CROSSINGS) memory --corner $$corner --at stored=150n,2.5u --out build/crossings/memory.$$corner || status=1; \
+	done; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
