@@ -169,9 +169,9 @@ print residual_na residual_ratio
 let frame_difference_na = 1e9 * abs(swings[3] - swings[2]) / gain_v_per_a
 print frame_difference_na
 if abs(gain_error_pct) > 2
-  echo "Error: the calibrated gain is $&gain_error_pct % off the gain from capacitance and follower, more than 2 %"
+  echo "Error: the calibrated gain is $&gain_error_pct % off the gain from capacitance and follower, more than 2 % ($&invalid_frames frames invalid)"
 end
 if frame_difference_na > 1e9 * allowed_a
-  echo "Error: frames 2 and 3 differ by $&frame_difference_na nA, more than the residual limit"
+  echo "Error: frames 2 and 3 differ by $&frame_difference_na nA, more than the residual limit ($&invalid_frames frames invalid)"
 end
 .endc
