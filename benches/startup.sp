@@ -26,7 +26,7 @@ save v(xdut.xamplifier.pd) v(xdut.xamplifier.pdmid) v(xdut.xamplifier.floor)
 save v(xdut.xmirror.g) v(xdut.xmirror.vc) v(xdut.xreturn.g)
 
 * start every node from zero
-tran 20n 150u uic
+tran 50n 150u uic
 let enable_s = v(timing)[0]
 let stop_s = time[length(time) - 1]
 
