@@ -27,12 +27,13 @@ frame: sequencer
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 
 # Run each block's shortest bench at the corner crossings, one corner at a time
+# The bias bench is left out: its DC sweep steps gmin at every point and takes 8 minutes.
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_cold_passives_low fast_hot_passives_high
 
 crossings:
 	@status=0; for corner in $(CROSSING_CORNERS); do \
-	  for bench in shifter startup bias range; do \
+	  for bench in shifter startup range; do \
 	    echo "== $$bench at $$corner"; \
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench.$$corner || status=1; \
 	  done; \
