@@ -166,7 +166,7 @@ print residual_na residual_ratio
 * The calibration is off when frame 4 does not carry frame 3's residual, and the
 * residual is no single figure when two background-only frames differ by more
 * than its limit. Either line starts with Error, which voids the run.
-let frame_difference_na = 1e9 * abs(swings[3] - swings[2]) / gain_v_per_a
+let frame_difference_na = 1e9 * abs((swings[3] - swings[2]) / gain_v_per_a)
 print frame_difference_na
 if abs(gain_error_pct) > 2
   echo "Error: the calibrated gain is $&gain_error_pct % off the gain from capacitance and follower, more than 2 % ($&invalid_frames frames invalid)"
