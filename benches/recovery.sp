@@ -75,7 +75,11 @@ meas tran hold_start find v(xdut.xintegrator.hold) at=$&window_start
 meas tran hold_stop find v(xdut.xintegrator.hold) at=$&window_stop
 meas tran out_start find v(out) at=$&window_start
 meas tran out_stop find v(out) at=$&window_stop
-let capacitance_pf = 1e12 * vint_charge / (vint_stop - vint_start)
+let vint_rise = vint_stop - vint_start
+if vint_rise < 0.1
+  echo "Error: VINT rises by $&vint_rise V after the step up, too little to measure the gain"
+end
+let capacitance_pf = 1e12 * vint_charge / vint_rise
 let follower_gain = (out_stop - out_start) / (hold_stop - hold_start)
 let x1_gain = x1_charge / diode_charge
 let gain_v_per_a = follower_gain * x1_gain * integration_s / (1e-12 * capacitance_pf)
