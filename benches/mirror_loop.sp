@@ -49,9 +49,9 @@ vinject INJ 0 dc 0 ac 1
 set num_threads=1
 save v(nd) v(sense) v(imv)
 
-* mirror current at the operating point
+* mirror current at the operating point, read on MIN, which feeds the diode side alone
 op
-let mirror_na = 1e9 * abs(@m.xmirror.xc0.msky130_fd_pr__pfet_g5v0d10v5[id])
+let mirror_na = 1e9 * abs(@m.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id])
 let set_na = 1e9 * v(imv)
 print set_na mirror_na
 

@@ -21,7 +21,7 @@ vup_value UPV 0 {t_up}
 .control
 set num_threads=1
 save v(out) v(l_rst) v(l_smp) v(set) v(vref) v(xdut.xin) v(xdut.vint) v(xdut.xintegrator.hold) v(highv) v(lowv) v(upv)
-save @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xmirror.xc0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * run nine frames from a zero state and read frame 8's sample
 tran 100n 152.2u
@@ -57,33 +57,26 @@ while index < 9
   let index = index + 1
 end
 
-* gain from the second half of frame 6, where the step up leaves 350 nA to integrate
-* Follower gain, x1 gain and the capacitance on VINT come from the same window.
+* gain from the follower gain, the integration time and the capacitance on VINT
+* The capacitance is that of the kit's capacitors on VINT and the hold node, plus
+* 52 fF of wiring and junctions, as in the residual bench. The follower gain comes
+* from the second half of frame 6, where the step up leaves 350 nA to integrate.
 let window_start = v(upv)[0] + 0.5u
 let window_stop = holds[6] - 0.5u
 let integration_s = holds[6] - resets[6]
-let x1_current = abs(@m.xdut.xmirror.xc1.msky130_fd_pr__pfet_g5v0d10v5[id])
-let diode_current = abs(@m.xdut.xmirror.xc0.msky130_fd_pr__pfet_g5v0d10v5[id])
-let keepalive_copy = abs(@m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id])
-let vint_current = x1_current - keepalive_copy
-meas tran vint_charge integ vint_current from=$&window_start to=$&window_stop
-meas tran x1_charge integ x1_current from=$&window_start to=$&window_stop
-meas tran diode_charge integ diode_current from=$&window_start to=$&window_stop
-meas tran vint_start find v(xdut.vint) at=$&window_start
-meas tran vint_stop find v(xdut.vint) at=$&window_stop
 meas tran hold_start find v(xdut.xintegrator.hold) at=$&window_start
 meas tran hold_stop find v(xdut.xintegrator.hold) at=$&window_stop
 meas tran out_start find v(out) at=$&window_start
 meas tran out_stop find v(out) at=$&window_stop
-let vint_rise = vint_stop - vint_start
-if vint_rise < 0.1
-  echo "Error: VINT rises by $&vint_rise V after the step up, too little to measure the gain"
+let hold_rise = hold_stop - hold_start
+if hold_rise < 0.1
+  echo "Error: the hold node rises by $&hold_rise V after the step up, too little to measure the follower gain"
 end
-let capacitance_pf = 1e12 * vint_charge / vint_rise
-let follower_gain = (out_stop - out_start) / (hold_stop - hold_start)
-let x1_gain = x1_charge / diode_charge
-let gain_v_per_a = follower_gain * x1_gain * integration_s / (1e-12 * capacitance_pf)
-print capacitance_pf follower_gain x1_gain gain_v_per_a
+let capacitors_f = @c.xdut.xintegrator.xcint1.c1[c] + @c.xdut.xintegrator.xcint2.c1[c] + @c.xdut.xintegrator.xcint3.c1[c] + @c.xdut.xintegrator.xcint4.c1[c] + @c.xdut.xintegrator.xchold.c1[c]
+let capacitance_pf = 1e12 * capacitors_f + 0.052
+let follower_gain = (out_stop - out_start) / hold_rise
+let gain_v_per_a = follower_gain * integration_s / (1e-12 * capacitance_pf)
+print capacitance_pf follower_gain gain_v_per_a
 
 * residual of each frame against the larger of 2 % of its background and 3 nA
 let residuals_na = 1e9 * swings / gain_v_per_a

@@ -21,7 +21,7 @@ vcalibration_value CALV 0 {calibration}
 .control
 set num_threads=1
 save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv) v(xdut.vint) v(xdut.xintegrator.hold)
-save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xreturn.xs5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xmirror.xc6.msky130_fd_pr__pfet_g5v0d10v5[id] v(xdut.xmemory.mg)
+save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] v(xdut.xmemory.mg)
 
 * run five frames from a zero state and read frame 4's sample
 tran 100n 88.2u
@@ -78,60 +78,41 @@ let at_middle = t_reset_2 + 5u
 let min_current = abs(@m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id])
 let keepalive_sink = abs(@m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id])
 let keepalive_copy = abs(@m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id])
-let x5_current = abs(@m.xdut.xmirror.xc2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmirror.xc3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmirror.xc4.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmirror.xc5.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xmirror.xc6.msky130_fd_pr__pfet_g5v0d10v5[id])
-let return_current = abs(@m.xdut.xreturn.xs5.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran min_h9 find min_current at=$&before_h9
-meas tran x5_h9 find x5_current at=$&before_h9
 meas tran keepalive_sink_a find keepalive_sink at=$&at_middle
 meas tran keepalive_copy_a find keepalive_copy at=$&at_middle
-meas tran return_h9 find return_current at=$&before_h9
-meas tran return_h11 find return_current at=$&at_h11
-meas tran return_h12 find return_current at=$&t_reset_2
-meas tran return_h14 find return_current at=$&at_h14
 meas tran memory_gate_before find v(xdut.xmemory.mg) at=$&before_h9
 meas tran memory_gate_after find v(xdut.xmemory.mg) at=$&after_h9
 let min_h9_na = 1e9 * min_h9
-let x5_h9_na = 1e9 * x5_h9
 let keepalive_sink_na = 1e9 * keepalive_sink_a
 let keepalive_copy_na = 1e9 * keepalive_copy_a
-let return_h9_na = 1e9 * return_h9
-let return_h11_na = 1e9 * return_h11
-let return_h12_na = 1e9 * return_h12
-let return_h14_na = 1e9 * return_h14
 let memory_gate_step_mv = 1000 * (memory_gate_after - memory_gate_before)
-print min_h9_na x5_h9_na keepalive_sink_na keepalive_copy_na
-print return_h9_na return_h11_na return_h12_na return_h14_na memory_gate_step_mv
+print min_h9_na keepalive_sink_na keepalive_copy_na memory_gate_step_mv
 
 * gain from frame 4's known signal, which assumes frame 4 has frame 3's residual
 let background_a = v(bgv)[0]
 let gain_v_per_a = (swings[4] - swings[3]) / v(calv)[0]
 
 * expected gain from the same run: follower gain times integration time over capacitance
-* Every quantity comes from frame 4's integration, inside a window that leaves
-* out the reset and sample edges. The capacitance is the charge that x1 puts on
-* VINT, less the keep-alive copy, over the rise of VINT, so it holds the hold
-* capacitor and every parasitic. The x1 gain scales the detector current to x1.
+* The capacitance is that of the kit's capacitors on VINT and the hold node at
+* this corner and sample, plus 52 fF of wiring and junctions (3.352 pF from the
+* x1 charge over the VINT rise at tt, schematic, against 3.300 pF of capacitors).
+* The 5 % tolerance holds the x1 to diode mismatch (1.4 % one sigma) and the
+* spread of that wiring, and catches a calibration frame that does not carry
+* the residual of the frame before it.
 let window_start = resets[4] + 1u
 let window_stop = holds[4] - 0.5u
 let integration_s = holds[4] - resets[4]
-let x1_current = abs(@m.xdut.xmirror.xc1.msky130_fd_pr__pfet_g5v0d10v5[id])
-let diode_current = abs(@m.xdut.xmirror.xc0.msky130_fd_pr__pfet_g5v0d10v5[id])
-let vint_current = x1_current - keepalive_copy
-meas tran vint_charge integ vint_current from=$&window_start to=$&window_stop
-meas tran x1_charge integ x1_current from=$&window_start to=$&window_stop
-meas tran diode_charge integ diode_current from=$&window_start to=$&window_stop
-meas tran vint_start find v(xdut.vint) at=$&window_start
-meas tran vint_stop find v(xdut.vint) at=$&window_stop
+let capacitors_f = @c.xdut.xintegrator.xcint1.c1[c] + @c.xdut.xintegrator.xcint2.c1[c] + @c.xdut.xintegrator.xcint3.c1[c] + @c.xdut.xintegrator.xcint4.c1[c] + @c.xdut.xintegrator.xchold.c1[c]
+let capacitance_pf = 1e12 * capacitors_f + 0.052
 meas tran hold_start find v(xdut.xintegrator.hold) at=$&window_start
 meas tran hold_stop find v(xdut.xintegrator.hold) at=$&window_stop
 meas tran out_start find v(out) at=$&window_start
 meas tran out_stop find v(out) at=$&window_stop
-let capacitance_pf = 1e12 * vint_charge / (vint_stop - vint_start)
 let follower_gain = (out_stop - out_start) / (hold_stop - hold_start)
-let x1_gain = x1_charge / diode_charge
-let expected_v_per_a = follower_gain * x1_gain * integration_s / (1e-12 * capacitance_pf)
+let expected_v_per_a = follower_gain * integration_s / (1e-12 * capacitance_pf)
 let gain_error_pct = 100 * (gain_v_per_a / expected_v_per_a - 1)
-print capacitance_pf follower_gain x1_gain expected_v_per_a gain_v_per_a gain_error_pct
+print capacitance_pf follower_gain expected_v_per_a gain_v_per_a gain_error_pct
 
 * residual of each background-only frame, against the larger of 2 % of background and 3 nA
 let allowed_a = 0.02 * background_a
@@ -168,8 +149,8 @@ print residual_na residual_ratio
 * than its limit. Either line starts with Error, which voids the run.
 let frame_difference_na = 1e9 * abs((swings[3] - swings[2]) / gain_v_per_a)
 print frame_difference_na
-if abs(gain_error_pct) > 2
-  echo "Error: the calibrated gain is $&gain_error_pct % off the gain from capacitance and follower, more than 2 % ($&invalid_frames frames invalid)"
+if abs(gain_error_pct) > 5
+  echo "Error: the calibrated gain is $&gain_error_pct % off the gain from capacitance and follower, more than 5 % ($&invalid_frames frames invalid)"
 end
 if frame_difference_na > 1e9 * allowed_a
   echo "Error: frames 2 and 3 differ by $&frame_difference_na nA, more than the residual limit ($&invalid_frames frames invalid)"

@@ -11,7 +11,7 @@ xpull G PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xrshift G VC VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.3 V at 1 uA puts the cascode gates below the unit gates
 xcshift G VC sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF bypass, so the follower moves the unit gates directly
 xfollow VSS SENSE VC VC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ own well on VC, Vsg near 1 V keeps ND above 1.3 V
-xcnd ND VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, dominant pole of the gate-drive loop
+xcnd ND VSS sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ 0.26 pF, dominant pole of the gate-drive loop, 57 degrees at 1.55 uA at sf_cold
 
 * diode side
 xm0 A0 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ 30 um2 a unit, 1% sigma and 0.5 V overdrive at 250 nA

@@ -457,7 +457,7 @@ def cmi_mirror():
     d.wire("m2", [(gate_right, 11.0), (drain[0], 11.0), drain, (g_at[0], drain[1]), g_at], 0.3)
 
     # pole capacitor: top plate ND, bottom plate VSS
-    pole_top, pole_bottom = d.mim(24.0, 8.5, 8.0, 8.0)
+    pole_top, pole_bottom = d.mim(20.7, 8.5, 11.3, 11.3)
     d.wire("m4", [(pole_top.right - 0.2, 14.0), (34.5, 14.0)], 0.5)
     d.via(34.5, 14.0, "m2", "m4")
     nd_at = (casc_x[0] + 1.3, row_a + casc_l + 0.145)
