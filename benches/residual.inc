@@ -4,11 +4,12 @@
 .include sequenced.inc
 .include skim_setting.inc
 
-* frames 0 to 3 carry the background alone, frame 4 adds a known signal for the gain
-.param tf4={t_frame0+4*t_frame} tf5={t_frame0+5*t_frame}
+* frames before the calibration frame carry the background alone, the calibration
+* frame adds a known signal for the gain
+.param tcal={t_frame0+calibration_frame*t_frame} tcal_end={t_frame0+(calibration_frame+1)*t_frame}
 .param t_edge=50n t_h10=5u calibration=200n
-idetector DET 0 pwl(0 0 1n {background} {tf4+t_h10} {background} {tf4+t_h10+t_edge} {background+calibration}
-+ {tf5} {background+calibration} {tf5+t_edge} {background})
+idetector DET 0 pwl(0 0 1n {background} {tcal+t_h10} {background} {tcal+t_h10+t_edge} {background+calibration}
++ {tcal_end} {background+calibration} {tcal_end+t_edge} {background})
 
 * coarse skim at half the background, from a replica settled before the transient
 xsetting SET SETTING_VDD skim_setting target={background/2}
@@ -17,14 +18,19 @@ bskim SKIMS 0 v = max(v(VDD) - v(SET), 0)
 * background and calibration values for the control block
 vbackground_value BGV 0 {background}
 vcalibration_value CALV 0 {calibration}
+vcalibration_frame CALF 0 {calibration_frame}
+
+* run from a zero state up to the calibration frame's sample
+.tran 100n {t_frame0+(calibration_frame+1)*t_frame+5.2u}
 
 .control
 set num_threads=1
-save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv) v(xdut.vint) v(xdut.xintegrator.hold)
+save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv) v(calf) v(xdut.vint) v(xdut.xintegrator.hold)
 save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] v(xdut.xmemory.mg)
 
-* run five frames from a zero state and read frame 4's sample
-tran 100n 88.2u
+run
+let calibration_frame = floor(v(calf)[0] + 0.5)
+let frames = calibration_frame + 1
 
 * check the frame timing the stimulus assumes
 * The window holds only a first h12 within 50 ns of 9 us. Otherwise the measure
@@ -33,12 +39,12 @@ meas tran t_first_h12 when v(l_rst)=0.8 fall=1 from=8.95u to=9.05u
 let h12_offset_ns = 1e9 * (t_first_h12 - 9u)
 print h12_offset_ns
 
-* read the swing of frames 0 to 4
-let swings = vector(5)
-let resets = vector(5)
-let holds = vector(5)
+* read the swing of every frame
+let swings = vector(frames)
+let resets = vector(frames)
+let holds = vector(frames)
 let index = 0
-while index < 5
+while index < frames
   let edge = index + 1
   meas tran t_reset when v(l_rst)=0.8 fall=$&edge
   meas tran t_hold when v(l_smp)=0.8 fall=$&edge
@@ -55,8 +61,8 @@ let swing_frame0_mv = 1000 * swings[0]
 let swing_frame1_mv = 1000 * swings[1]
 let swing_frame2_mv = 1000 * swings[2]
 let swing_frame3_mv = 1000 * swings[3]
-let swing_frame4_mv = 1000 * swings[4]
-print swing_frame0_mv swing_frame1_mv swing_frame2_mv swing_frame3_mv swing_frame4_mv
+let swing_calibration_mv = 1000 * swings[calibration_frame]
+print swing_frame0_mv swing_frame1_mv swing_frame2_mv swing_frame3_mv swing_calibration_mv
 
 * input node settling: XIN at h12 against the end of integration
 let t_reset_2 = resets[2]
@@ -89,9 +95,11 @@ let keepalive_copy_na = 1e9 * keepalive_copy_a
 let memory_gate_step_mv = 1000 * (memory_gate_after - memory_gate_before)
 print min_h9_na keepalive_sink_na keepalive_copy_na memory_gate_step_mv
 
-* gain from frame 4's known signal, which assumes frame 4 has frame 3's residual
+* gain from the calibration frame's known signal, which assumes that it carries the
+* residual of the frame before it
 let background_a = v(bgv)[0]
-let gain_v_per_a = (swings[4] - swings[3]) / v(calv)[0]
+let last_plain = calibration_frame - 1
+let gain_v_per_a = (swings[calibration_frame] - swings[last_plain]) / v(calv)[0]
 
 * expected gain from the same run: follower gain times integration time over capacitance
 * The capacitance is that of the kit's capacitors on VINT and the hold node at
@@ -100,9 +108,9 @@ let gain_v_per_a = (swings[4] - swings[3]) / v(calv)[0]
 * The 5 % tolerance holds the x1 to diode mismatch (1.4 % one sigma) and the
 * spread of that wiring, and catches a calibration frame that does not carry
 * the residual of the frame before it.
-let window_start = resets[4] + 1u
-let window_stop = holds[4] - 0.5u
-let integration_s = holds[4] - resets[4]
+let window_start = resets[calibration_frame] + 1u
+let window_stop = holds[calibration_frame] - 0.5u
+let integration_s = holds[calibration_frame] - resets[calibration_frame]
 let capacitors_f = @c.xdut.xintegrator.xcint1.c1[c] + @c.xdut.xintegrator.xcint2.c1[c] + @c.xdut.xintegrator.xcint3.c1[c] + @c.xdut.xintegrator.xcint4.c1[c] + @c.xdut.xintegrator.xchold.c1[c]
 let capacitance_pf = 1e12 * capacitors_f + 0.052
 meas tran hold_start find v(xdut.xintegrator.hold) at=$&window_start
@@ -119,14 +127,14 @@ let allowed_a = 0.02 * background_a
 if allowed_a < 3n
   let allowed_a = 3n
 end
-let ratios = abs(swings[0,3] / gain_v_per_a) / allowed_a
+let ratios = abs(swings[0,last_plain] / gain_v_per_a) / allowed_a
 
 * count the frames after enable that are not valid
 * A frame is valid when it and every later background-only frame meet the
-* residual limit. Frames 0 to 3 are read, so 4 means none is valid.
+* residual limit. A count equal to the calibration frame means none is valid.
 let invalid_frames = 0
 let index = 0
-while index < 4
+while index < calibration_frame
   if ratios[index] > 1
     let invalid_frames = index + 1
   end
@@ -134,25 +142,30 @@ while index < 4
 end
 print invalid_frames
 
-* residual from frames 2 and 3, the first two that a reader may use
+* residual from frame 2, the first that a reader may use, and frame 3 where it is plain
 let residual_na = 1e9 * swings[2] / gain_v_per_a
 let residual_pct = 100 * residual_na * 1e-9 / background_a
 let residual_ratio = ratios[2]
 print residual_na residual_pct residual_ratio
-let residual_na = 1e9 * swings[3] / gain_v_per_a
-let residual_ratio = ratios[3]
-print residual_na residual_ratio
+if calibration_frame gt 3
+  let residual_na = 1e9 * swings[3] / gain_v_per_a
+  let residual_ratio = ratios[3]
+  print residual_na residual_ratio
+end
 
 * void the run when the gain or the frames it rests on cannot be trusted
-* The calibration is off when frame 4 does not carry frame 3's residual, and the
-* residual is no single figure when two background-only frames differ by more
-* than its limit. Either line starts with Error, which voids the run.
-let frame_difference_na = 1e9 * abs((swings[3] - swings[2]) / gain_v_per_a)
-print frame_difference_na
+* The calibration is off when its frame does not carry the residual of the frame
+* before it, and the residual is no single figure when frames 2 and 3 both carry
+* the background alone and differ by more than its limit. Either line starts with
+* Error, which voids the run.
 if abs(gain_error_pct) > 5
   echo "Error: the calibrated gain is $&gain_error_pct % off the gain from capacitance and follower, more than 5 % ($&invalid_frames frames invalid)"
 end
-if frame_difference_na > 1e9 * allowed_a
-  echo "Error: frames 2 and 3 differ by $&frame_difference_na nA, more than the residual limit ($&invalid_frames frames invalid)"
+if calibration_frame gt 3
+  let frame_difference_na = 1e9 * abs((swings[3] - swings[2]) / gain_v_per_a)
+  print frame_difference_na
+  if frame_difference_na > 1e9 * allowed_a
+    echo "Error: frames 2 and 3 differ by $&frame_difference_na nA, more than the residual limit ($&invalid_frames frames invalid)"
+  end
 end
 .endc
