@@ -7,11 +7,11 @@
 * gate-drive loop. The channel ties it to ND.
 * The gate line is driven by a PMOS follower from ND, not by the input current,
 * so a 10:1 current step no longer has to swing 0.45 pF of gates from the input.
-xpull G PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ 40 units of W/L, about 1 uA of follower bias
-xrshift G VC VSS sky130_fd_pr__res_high_po w=0.35 l=300 $ 0.3 V at 1 uA puts the cascode gates below the unit gates
+xpull G PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41 $ about 2 uA of follower bias, so the gate line's pole stays above the loop's crossover at 1.55 uA
+xrshift G VC VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 0.3 V at 2 uA puts the cascode gates below the unit gates
 xcshift G VC sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF bypass, so the follower moves the unit gates directly
-xfollow VSS SENSE VC VC sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ own well on VC, Vsg near 1 V keeps ND above 1.3 V
-xcnd ND VSS sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ 0.26 pF, dominant pole of the gate-drive loop, 57 degrees at 1.55 uA at sf_cold
+xfollow VSS SENSE VC VC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17 $ own well on VC; wide, for gm at 2 uA and ND above 1.3 V at 4.5 V
+xcnd ND VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, dominant pole of the gate-drive loop; more slows the loop at 50 nA, where the memorise window is short
 
 * diode side
 xm0 A0 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ 30 um2 a unit, 1% sigma and 0.5 V overdrive at 250 nA

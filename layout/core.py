@@ -425,8 +425,8 @@ def cmi_mirror():
 
     # pull-up, as two fingers of w=10
     pull_x = 22.5
-    pull_low = d.mos("p", pull_x, 1.0, 10.0, 2.0, gate="right")
-    pull_high = d.mos("p", pull_x, 3.88, 10.0, 2.0, gate="right")
+    pull_low = d.mos("p", pull_x, 1.0, 10.0, 1.0, gate="right")
+    pull_high = d.mos("p", pull_x, 2.88, 10.0, 1.0, gate="right")
     d.rect("m1", pull_x, pull_low["top"].bottom, pull_x + 10.0, pull_high["bottom"].top)
     d.wire("m1", [pull_low["gate"].center(), pull_high["gate"].center()], 0.3)
     d.rect("m1", pull_x, pull_high["top"].bottom, 33.4, pull_high["top"].top)
@@ -448,7 +448,7 @@ def cmi_mirror():
     d.wire("m2", [(17.0, 20.0), (gate_right, 20.0), (gate_right, 11.0)], 0.3)
 
     # G to the pull-up drain and the shift resistor
-    resistor_ends, _ = d.resistor(37.0, 3.66, 300, 10)
+    resistor_ends, _ = d.resistor(37.0, 3.66, 150, 6)
     g_end, vc_end = resistor_ends
     drain = (23.0, pull_low["top"].center().y + 0.3)
     g_at = (g_end.center().x, 3.3)
@@ -457,7 +457,7 @@ def cmi_mirror():
     d.wire("m2", [(gate_right, 11.0), (drain[0], 11.0), drain, (g_at[0], drain[1]), g_at], 0.3)
 
     # pole capacitor: top plate ND, bottom plate VSS
-    pole_top, pole_bottom = d.mim(20.7, 8.5, 11.3, 11.3)
+    pole_top, pole_bottom = d.mim(23.0, 8.5, 9.0, 9.0)
     d.wire("m4", [(pole_top.right - 0.2, 14.0), (34.5, 14.0)], 0.5)
     d.via(34.5, 14.0, "m2", "m4")
     nd_at = (casc_x[0] + 1.3, row_a + casc_l + 0.145)
@@ -468,12 +468,12 @@ def cmi_mirror():
     d.via(28.0, 7.7, "m2", "m3")
 
     # follower in its own well on VC, drain to the substrate tap
-    follow = d.mos("p", 47.0, 10.0, 4.0, 1.0, gate="right")
-    d.rect("nwell", 46.67, 8.47, 51.9, 11.62)
-    d.tap("n", 47.0, 8.8, 51.0, 9.21)
-    d.rect("m1", 47.0, 9.0, 51.0, follow["bottom"].top)
-    vss = d.tap("p", 47.0, 12.3, 51.0, 12.71)
-    d.rect("m1", 47.0, follow["top"].bottom, 51.0, vss.top)
+    follow = d.mos("p", 47.0, 10.0, 8.0, 1.0, gate="right")
+    d.rect("nwell", 46.67, 8.47, 55.9, 11.62)
+    d.tap("n", 47.0, 8.8, 55.0, 9.21)
+    d.rect("m1", 47.0, 9.0, 55.0, follow["bottom"].top)
+    vss = d.tap("p", 47.0, 12.3, 55.0, 12.71)
+    d.rect("m1", 47.0, follow["top"].bottom, 55.0, vss.top)
     d.wire("m2", [(28.0, 7.7), (46.0, 7.7), (46.0, 12.5), (47.5, 12.5)], 0.3)
     d.via(47.5, 12.5, "m1", "m2")
 
