@@ -29,7 +29,7 @@ xc5 K5 SUBOUT A5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 
 xs5 XIN NC K5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ holds K5 near 2 V
 
 * trickle sink
-xts T NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ unit sink, 25 nA
+xts T NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 $ twice a unit sink, 50 nA, so the 1:5 output falls to a tenth of the trickle within the first us of memorise
 xtc SUBOUT NC T VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ unit cascode
 
 * wiring

@@ -335,7 +335,7 @@ def mirror_1to5():
     d.wire("m2", [(gate_right, rows[0] + unit_l / 2), (g_at[0], rows[0] + unit_l / 2), g_at], 0.3)
 
     # trickle sink
-    sink = d.mos("n", 36.5, 2.0, 2.0, 8.0, gate="right")
+    sink = d.mos("n", 36.5, 2.0, 2.0, 4.0, gate="right")
     sink_cascode = d.mos("n", 36.5, 10.88, 2.0, 2.0, gate="right")
     d.rect("m1", 36.5, sink["top"].bottom, 38.5, sink_cascode["bottom"].top)
     vss = d.tap("p", 36.5, 0.9, 38.5, 1.31)
