@@ -51,9 +51,16 @@ let memory_gm = @m.xdut.xmemory.xmem.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let temp_c = v(tempv)
 let integrate_current = v(idv)
 print memory_gate memory_gm temp_c
-noise v(xdut.xmemory.mg) idetector dec 20 10 100meg
+noise v(xdut.xmemory.mg) idetector dec 20 10 100meg 1
 setplot noise1
 wrdata memorise.txt onoise_spectrum
+
+* write every device's share of the memorise spectrum, one named column each
+set wr_singlescale
+set wr_vecnames
+wrdata memorise_devices.txt all
+unset wr_singlescale
+unset wr_vecnames
 
 * integrate: memory held, keep-alive and return on, signal present
 setplot op1

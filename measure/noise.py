@@ -47,6 +47,83 @@ def read_spectrum(path):
     return frequency, density
 
 
+# Groups of the sampled term, first match wins; the instance path follows "onoise." or "onoise_"
+CONTRIBUTORS = (
+    ("pair", re.compile(r"\.xamplifier\.xpin(ref|xin)\.")),
+    ("sinks", re.compile(r"\.xamplifier\.x(nsink|ncascbias|psinkbias)")),
+    ("amplifier_other", re.compile(r"\.xamplifier\.")),
+    ("min", re.compile(r"\.xinput\.xmin\.")),
+    ("mirror", re.compile(r"\.xmirror\.")),
+)
+
+
+def contributor(name):
+    for group, pattern in CONTRIBUTORS:
+        if pattern.search(name):
+            return group
+    return "rest"
+
+
+def read_device_spectra(path):
+    """Read a wrdata table with a header of vector names; return frequency and each device's total density.
+
+    A column is a device's total unless its name is another column's name with a suffix
+    (the device's own thermal, flicker and resistance parts). Columns that are not finite
+    belong to fully-on switches, whose kit noise model gives nan, and are left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseInputError(f"{path}: no such device spectrum file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise NoiseInputError(f"{path}: empty")
+    names = lines[0].split()
+    if not names or names[0] != "frequency" or not any(name.startswith("onoise") for name in names):
+        raise NoiseInputError(f"{path}: the first line is not a header of noise vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise NoiseInputError(f"{path}:{number}: {len(words)} columns under a header of {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise NoiseInputError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+    if len(rows) < 10:
+        raise NoiseInputError(f"{path}: {len(rows)} rows, too few for a spectrum")
+    data = np.array(rows)
+    frequency = data[:, 0]
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise NoiseInputError(f"{path}: frequencies must be positive and rising")
+    devices = [name for name in names if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    known = set(devices)
+    totals = {}
+    for name in devices:
+        parts = [name[:index] for index, char in enumerate(name) if char in "._" and index > 7]
+        if any(part in known for part in parts):
+            continue
+        column = data[:, names.index(name)]
+        if not np.all(np.isfinite(column)):
+            continue
+        if np.any(column < 0):
+            raise NoiseInputError(f"{path}: a negative noise density in {name}")
+        totals[name] = column
+    if not totals:
+        raise NoiseInputError(f"{path}: no device spectra")
+    return frequency, totals
+
+
+def contributor_variances(frequency, totals, weight):
+    """Held variance of each contributor group, from device densities weighted by the high-pass."""
+    variances = {group: 0.0 for group, _ in CONTRIBUTORS}
+    variances["rest"] = 0.0
+    for name, density in totals.items():
+        variances[contributor(name)] += band_variance(frequency, density * np.sqrt(weight))
+    return variances
+
+
 def integrator_response(frequency, window, capacitance):
     """|H|^2 of integrate-and-hold: a current integrated for window seconds on capacitance farads."""
     shape = np.sinc(frequency * window)
@@ -124,9 +201,26 @@ def estimate(folder):
     integrated = math.sqrt(integrated_variance(frequency, current, window, integration_cap))
 
     frequency, gate = read_spectrum(folder / "memorise.txt")
-    held = gate * np.sqrt(correlated_highpass(frequency, need(values, "hold_delay_s")))
-    gate_variance = band_variance(frequency, held) + ktc_variance(memory_cap, kelvin)
+    weight = correlated_highpass(frequency, need(values, "hold_delay_s"))
+    held_variance = band_variance(frequency, gate * np.sqrt(weight))
+    memory_ktc = ktc_variance(memory_cap, kelvin)
+    gate_variance = held_variance + memory_ktc
     sampled = held_error_voltage(gate_variance, memory_gm, 5.0, window, integration_cap)
+
+    # split the sampled term by the devices that make it
+    device_frequency, totals = read_device_spectra(folder / "memorise_devices.txt")
+    if len(device_frequency) != len(frequency) or not np.allclose(device_frequency, frequency, rtol=1e-6):
+        raise NoiseInputError("memorise_devices.txt and memorise.txt hold different frequencies")
+    parts = contributor_variances(frequency, totals, weight)
+    named = sum(parts.values())
+    if named > 1.02 * held_variance:
+        raise NoiseInputError(f"the device spectra add up to {named / held_variance:.3g} times the memorise spectrum")
+    parts["rest"] += max(held_variance - named, 0.0)
+    parts["ktc"] = memory_ktc
+    shares = {
+        f"sampled_{group}": held_error_voltage(variance, memory_gm, 5.0, window, integration_cap) * follower_gain
+        for group, variance in parts.items()
+    }
 
     frequency, follower = read_spectrum(folder / "follower.txt")
     buffer = math.sqrt(band_variance(frequency, follower))
@@ -139,6 +233,7 @@ def estimate(folder):
         "follower": buffer,
     }
     terms["output"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    terms.update(shares)
     return terms
 
 

@@ -40,10 +40,31 @@ def test_held_error_returns_one_fifth():
     assert noise.held_error_voltage(1e-8, 1e-5, 1.0, 10e-6, 3.3e-12) == pytest.approx(5 * volts)
 
 
-def make_run(folder, temperature="27"):
+PAIR = "onoise.m.xdut.xamplifier.xpinxin.msky130_fd_pr__pfet_g5v0d10v5"
+SINK = "onoise.m.xdut.xamplifier.xnsinkl.msky130_fd_pr__nfet_g5v0d10v5"
+MIN = "onoise.m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5"
+SWITCH = "onoise.m.xdut.xmemory.xsn.msky130_fd_pr__nfet_g5v0d10v5"
+RESISTOR = "onoise_r.xdut.xbias.xrcore.rbody"
+
+
+def write_devices(path, frequency, columns):
+    """Write a table as ngspice wrdata does with wr_vecnames and wr_singlescale."""
+    names = ["frequency", "inoise_spectrum", *columns, "onoise_spectrum"]
+    rows = [" ".join(names)]
+    for index, f in enumerate(frequency):
+        values = [f, 0.0, *(density[index] for density in columns.values()), 0.0]
+        rows.append(" ".join(f"{value:.9e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def make_run(folder, temperature="27", devices=None):
     frequency = np.logspace(1, 9, 801)
     write_spectrum(folder / "integrate.txt", frequency, np.full_like(frequency, 1e-14))
-    write_spectrum(folder / "memorise.txt", frequency, np.zeros_like(frequency))
+    devices = devices or {MIN: np.zeros_like(frequency)}
+    write_devices(folder / "memorise_devices.txt", frequency, devices)
+    gate = np.sqrt(sum(density ** 2 for name, density in devices.items()
+                       if not name.endswith((".1overf", ".id", "_thermal", "_1overf")) and np.all(np.isfinite(density))))
+    write_spectrum(folder / "memorise.txt", frequency, gate)
     write_spectrum(folder / "follower.txt", frequency, np.zeros_like(frequency))
     (folder / "run.log").write_text(
         "window_s = 1.000000e-05\ncint_f = 3.300000e-12\nchold_f = 3.000000e-13\ncmem_f = 1.000000e-12\n"
@@ -127,11 +148,105 @@ def test_highpass_passes_fast_noise_and_blocks_slow():
 
 
 def test_white_gate_noise_above_the_corner_is_held(tmp_path):
-    make_run(tmp_path)
     frequency = np.logspace(1, 8, 2001)
+    make_run(tmp_path)
     write_spectrum(tmp_path / "memorise.txt", frequency, np.full_like(frequency, 1e-9))
+    write_devices(tmp_path / "memorise_devices.txt", frequency, {MIN: np.full_like(frequency, 1e-9)})
     terms = noise.estimate(tmp_path)
     corner = 1 / (2 * math.pi * 6.5e-6)
     variance = 1e-18 * (1e8 - corner * math.atan(1e8 / corner)) + noise.ktc_variance(1e-12, 300.15)
     expected = math.sqrt(variance) * 1e-5 / 5 * 10e-6 / 3.3e-12
     assert terms["sampled"] == pytest.approx(expected, rel=0.01)
+
+
+def held_white(density, delay=6.5e-6, top=1e9):
+    """Held variance of a white gate density from 10 Hz to top behind the high-pass."""
+    corner = 1 / (2 * math.pi * delay)
+    return density ** 2 * ((top - 10) - corner * (math.atan(top / corner) - math.atan(10 / corner)))
+
+
+def sampled_volts(variance):
+    return math.sqrt(variance) * 1e-5 / 5 * 10e-6 / 3.3e-12
+
+
+def test_split_names_each_contributor(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    white = np.ones_like(frequency)
+    devices = {
+        PAIR: 3e-9 * white,
+        PAIR + ".1overf": 1e-9 * white,
+        PAIR + ".id": 2.8e-9 * white,
+        SINK: 4e-9 * white,
+        MIN: 2e-9 * white,
+        RESISTOR: 1e-9 * white,
+        RESISTOR + "_thermal": 1e-9 * white,
+        SWITCH: np.full_like(frequency, np.nan),
+    }
+    make_run(tmp_path, devices=devices)
+    terms = noise.estimate(tmp_path)
+    print("split:", {name: f"{value * 1e3:.4g} mV" for name, value in terms.items() if name.startswith("sampled")})
+    assert terms["sampled_pair"] == pytest.approx(sampled_volts(held_white(3e-9)), rel=0.01)
+    assert terms["sampled_sinks"] == pytest.approx(sampled_volts(held_white(4e-9)), rel=0.01)
+    assert terms["sampled_min"] == pytest.approx(sampled_volts(held_white(2e-9)), rel=0.01)
+    assert terms["sampled_rest"] == pytest.approx(sampled_volts(held_white(1e-9)), rel=0.01)
+    assert terms["sampled_mirror"] == 0
+    assert terms["sampled_ktc"] == pytest.approx(sampled_volts(noise.ktc_variance(1e-12, 300.15)), rel=1e-6)
+    shares = [value for name, value in terms.items() if name.startswith("sampled_")]
+    assert math.sqrt(sum(value ** 2 for value in shares)) == pytest.approx(terms["sampled"], rel=1e-3)
+
+
+def test_split_puts_unnamed_noise_in_the_rest(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    make_run(tmp_path, devices={SINK: np.full_like(frequency, 4e-9)})
+    write_spectrum(tmp_path / "memorise.txt", frequency, np.full_like(frequency, 5e-9))
+    terms = noise.estimate(tmp_path)
+    assert terms["sampled_sinks"] == pytest.approx(sampled_volts(held_white(4e-9)), rel=0.01)
+    assert terms["sampled_rest"] == pytest.approx(sampled_volts(held_white(3e-9)), rel=0.01)
+
+
+def test_devices_above_the_total_fail(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    make_run(tmp_path, devices={SINK: np.full_like(frequency, 4e-9)})
+    write_spectrum(tmp_path / "memorise.txt", frequency, np.full_like(frequency, 2e-9))
+    with pytest.raises(noise.NoiseInputError, match="add up to"):
+        noise.estimate(tmp_path)
+
+
+def test_missing_device_spectra_fail(tmp_path):
+    make_run(tmp_path)
+    (tmp_path / "memorise_devices.txt").unlink()
+    with pytest.raises(noise.NoiseInputError, match="no such device spectrum"):
+        noise.estimate(tmp_path)
+    assert noise.main([str(tmp_path)]) == 2
+
+
+def test_garbled_device_spectra_fail(tmp_path):
+    make_run(tmp_path)
+    path = tmp_path / "memorise_devices.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(noise.NoiseInputError, match="header"):
+        noise.estimate(tmp_path)
+    lines[5] = lines[5].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(noise.NoiseInputError, match="columns under a header"):
+        noise.estimate(tmp_path)
+
+
+def test_device_spectra_on_other_frequencies_fail(tmp_path):
+    make_run(tmp_path)
+    frequency = np.logspace(1, 8, 801)
+    write_devices(tmp_path / "memorise_devices.txt", frequency, {MIN: np.zeros_like(frequency)})
+    with pytest.raises(noise.NoiseInputError, match="different frequencies"):
+        noise.estimate(tmp_path)
+
+
+def test_contributors_follow_the_instance_paths():
+    assert noise.contributor("onoise.m.xdut.xamplifier.xpinref.msky130_fd_pr__pfet_g5v0d10v5") == "pair"
+    assert noise.contributor("onoise.m.xdut.xamplifier.xnsinkbias.msky130_fd_pr__nfet_g5v0d10v5") == "sinks"
+    assert noise.contributor("onoise.m.xdut.xamplifier.xploadl.msky130_fd_pr__pfet_g5v0d10v5") == "amplifier_other"
+    assert noise.contributor("onoise_r.xdut.xamplifier.xrzero.rbody") == "amplifier_other"
+    assert noise.contributor("onoise.m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5") == "min"
+    assert noise.contributor("onoise.m.xdut.xinput.xminus.msky130_fd_pr__nfet_g5v0d10v5") == "rest"
+    assert noise.contributor("onoise.m.xdut.xmirror.xm3.msky130_fd_pr__pfet_g5v0d10v5") == "mirror"
+    assert noise.contributor("onoise_rdetector") == "rest"
