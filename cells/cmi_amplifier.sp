@@ -27,14 +27,16 @@ Xploadl loadl mirl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 p
 Xploadr loadr mirl VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9 $ matches ploadl
 Xpcascl mirm PC loadl VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=8 as=8 pd=33 ps=33 $ wide, so the load keeps its drop
 Xpcascr outm PC loadr VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=8 as=8 pd=33 ps=33 $ matches pcascl
-Xpstackl mirl PD mirm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ second cascode takes most of the drop, because impact ionization in a single cascode limits the gain at 5.5 V
-Xpstackr NG PD outm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ matches pstackl
+Xpstackl mirl PD mirm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 $ second cascode takes most of the drop, because impact ionization in a single cascode limits the gain at 5.5 V
+Xpstackr NG PD outm VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17 $ matches pstackl
 
 * bias the second cascode
+* The stack is long because at l=2 its 3 V of drop at 5.5 V and 70 C ionized
+* 80 nA into NG, which showed as 11 mV of offset on XIN.
 Xnpdsink pdsink NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 m=4 $ 100 nA, so PD settles soon after EN
 Xnpdcasc PD NC pdsink VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 m=4 $ cascode
-Xppd1 pdmid pdmid VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ two diodes put PD near VDD - 2.2 V
-Xppd2 PD PD pdmid VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ second diode
+Xppd1 pdmid pdmid VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ two diodes put PD 2 to 2.4 V below VDD
+Xppd2 PD PD pdmid VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ second diode
 
 * hold NG above a floor
 * An over-subtraction cuts MIN off and drives NG down. The follower stops NG where
