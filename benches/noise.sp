@@ -20,6 +20,7 @@ vl_tsel L_TSEL 0 0
 * background only while memorising; the signal joins for integration
 .param background=500n signal=500n
 idetector DET 0 dc {background} ac 1
+igm DET 0 dc 0
 vcurrent_value IDV 0 {background+signal}
 xsetting SET VDD skim_setting target={background/2}
 bskim VDD SKIMS v = v(SET)
@@ -47,10 +48,9 @@ set num_threads=1
 op
 let vddd_level = v(vddd)
 let memory_gate = v(xdut.xmemory.mg)
-let memory_gm = @m.xdut.xmemory.xmem.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let temp_c = v(tempv)
 let integrate_current = v(idv)
-print memory_gate memory_gm temp_c
+print memory_gate temp_c
 noise v(xdut.xmemory.mg) idetector dec 20 10 100meg 1
 setplot noise1
 wrdata memorise.txt onoise_spectrum
@@ -61,6 +61,17 @@ set wr_vecnames
 wrdata memorise_devices.txt all
 unset wr_singlescale
 unset wr_vecnames
+
+* memory transconductance from a second operating point with 1 nA more detector
+* current, which x5 delivers to the memory five times over, because the drawn
+* memory's devices cannot be read by name
+setplot op1
+set gate_value = "$&memory_gate"
+alter igm dc = 1n
+op
+let memory_gm = 5n / (v(xdut.xmemory.mg) - $gate_value)
+print memory_gm
+alter igm dc = 0
 
 * integrate: memory held, keep-alive and return on, signal present
 setplot op1
