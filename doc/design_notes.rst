@@ -131,3 +131,93 @@ the loop lags by 2 mV at zero detector current, where MIN carries only the keep-
 sweep now steps 50 nA. The 10 nA sweep had its extremes at its two ends at every corner,
 and the 50 nA sweep gives the same figures (1.1984 to 1.2433 mV, ``sim bias`` at the five
 corners) in 71 s of CPU a corner.
+
+Gate-drive loop of cmi_mirror short of 55 degrees
+-------------------------------------------------
+
+The mirror loop bench, opened at SENSE, gave 54.0, 52.3 and 51.2 degrees at 1.55 uA at tt,
+ff_hot and sf_cold on the drawn cell with its 0.13 pF pole capacitor (``sim mirror_loop``).
+Doubling that capacitor gave 56.9 to 60.4 degrees, but it halved the loop's crossover at
+20 nA, and the residual at 100 nA went from 0.17 to 1.23 of its limit at tt (schematic, the
+same amplifier). A probe of frame 2 showed why: at the end of memorise MIN carried 45.2 nA
+while the diode side of the mirror still carried 43.1 nA and the memory 196 nA, so the
+memory stored 10 nA too little and the return fell 5 nA short.
+
+The second pole is the gate line behind the follower, so the follower now runs at 2 uA
+(the pull-up at l=1 instead of l=2, the shift resistor halved to keep 0.3 V) on a device of
+twice the width, and the pole capacitor is 0.17 pF. A 3 uA follower was tried first and
+failed at 4.5 V: at sf_cold its 1.32 V of gate-source voltage left ND at 0.49 V, MIN went
+into triode and the loop carried 1426 of 1550 nA. The drawn cell now gives 56.0 to 59.0
+degrees at 1.55 uA and 77.6 to 78.6 degrees at 20 nA at the five corners
+(``sim mirror_loop``).
+
+Return output still falling at the end of memorise
+--------------------------------------------------
+
+With the new amplifier the residual at 100 nA on ss_cold was 1.13 of its limit, with
+frames 2 and 3 in agreement, so the error was systematic. When SUB opens at h0 the 1:5
+mirror's diode loses the memory current, and its gate rises on the 25 nA trickle alone with
+a time constant near 1.3 us. The return into XIN read 10.0, 7.1, 6.0 and 5.8 nA at 1.5,
+2.5, 3.5 and 3.95 us into memorise against a final 5 nA (tt, frame 2), so MIN and the memory
+followed a moving target. The trickle is now 50 nA. The memory then stores five times the
+remainder less 50 nA, which is 200 nA at a 100 nA background and inside its range. The
+residual at 100 nA became 0.85 of its limit on ss_cold and 0.32 at tt (``sim residual`` on
+the drawn core).
+
+Benches probed devices inside the drawn cells
+---------------------------------------------
+
+Once the core ran on its extracted netlists, the residual, recovery, mirror loop and noise
+benches stopped with "no such device", because Magic numbers the devices of a drawn cell
+afresh. The gain check of the residual and recovery benches now takes the capacitance from
+the kit's capacitors on VINT and the hold node (read as [c] of their model), plus 52 fF of
+wiring and junctions, which is the 3.352 pF measured from the x1 charge at tt less the
+3.300 pF of the capacitors. The mirror loop bench reads its current on MIN, and the noise
+bench finds the memory's transconductance from a second operating point with 1 nA more
+detector current (6.34 uS at tt, against 6.42 uS read from the device on the schematic).
+
+The skim replica cannot start from zero
+---------------------------------------
+
+The frame benches had to start from a zero state, but with ``uic`` the replica that sets
+VSKIM had reached only 0.16 V of its 1.27 V after 12 us at 25 nA, because its drain current
+follows the gate with a 50 kHz pole (0.148 uS at 25 nA). A boosted diode and an ideal gate
+servo both rang for microseconds, and an operating point before the transient ends the
+cosimulation. The channel's supplies and the detector current now rise from 0 V in 1 ns
+at the start of the transient, so the transient's own operating point is the channel's zero
+state, while the replica runs from a supply of its own that is already up.
+
+Frame timing check and gain check
+---------------------------------
+
+The first-frame timing check only echoed a message. It turned out that signoff already
+voided such a run, because it takes any log line that begins with "Error" as an ngspice
+error, so the check is now a measure inside a window from 8.95 to 9.05 us that other
+figures rest on. The residual bench's calibration gain was unchecked, and a zero-state run
+printed 3.52 MV/A where about 2.9 MV/A was expected. The bench now voids a run whose gain is
+more than 5 % off the gain from the capacitors and the follower, or whose frames 2 and 3
+differ by more than the residual limit. A negative calibrated gain had hidden such a
+difference in a first version.
+
+Linear range read from a ramp
+-----------------------------
+
+The first range bench read 0 V. On a ramp the follower trails VINT by 40 to 75 ns, which
+reads as a 10 mV offset against an end-point line, above the 6 mV that 0.3 % of 2 V allows.
+A held sample never sees this lag. The bench now extrapolates the early ramp back to the
+reset level and leaves out the first 0.5 us.
+
+Layout
+------
+
+Tap strips that crossed put contacts closer than 0.19 um, and strips that butted left li
+and met1 gaps of 0.12 and 0.055 um, so the strips now butt end to end with li and met1 run
+0.3 um past the ends. A drain bar in mirror_1to5 that stopped one cascode short gave LVS an
+extra net. Magic measures a folded resistor by its own rule, so the first fold of the
+400 um resistor read 390.6 um, and each straight segment is now (L - 0.16 - 0.14 (n - 1)) / n,
+which gives 399.99 um. The first extracted memory held 7.2 % too much current at tt. Met1
+stubs from the switches ran beside the hold node and coupled 3.5 fF from M, 5.2 fF from VC
+and 8.7 fF from each of MEM5 and MEMB5, and M rises 2.76 V when SUB closes. The hold node is
+now joined on a short bar under the switch, with the 1 pF capacitor stacked beside the
+memory transistor, which cut the coupling from M to 0.28 fF and the held error to -0.18,
+-0.16 and +0.09 % at tt, ss_cold and ff_hot.

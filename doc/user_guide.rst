@@ -63,7 +63,7 @@ shifters.
      - RST and MEM close: Cint is reset and the memory is diode-connected on x5
    * - h9
      - MEM opens after 4.0 us: the memory holds five times the remaining background less the
-       25 nA trickle
+       50 nA trickle
    * - h10
      - SUB and KA close, DUMP rises; the detector signal is expected from here
    * - h11
@@ -79,7 +79,9 @@ so OUT then shows the forced current less the skim.
 Cells
 -----
 
-Every leaf is one SPICE subcircuit in cells/, and cells/heskim.sp only wires them.
+Every leaf is one SPICE subcircuit in cells/, and cells/heskim.sp only wires them. The core
+cells cmi_mirror, memory and mirror_1to5 are drawn (see Layout), and every channel bench
+simulates their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -90,21 +92,23 @@ Every leaf is one SPICE subcircuit in cells/, and cells/heskim.sp only wires the
      - beta multiplier on res_high_po (about 250 nA in the core by design), start-up, power-down from EN; unit
        nets NB, NC, PB, PC for 25 nA NMOS and PMOS units
    * - cmi_amplifier
-     - PMOS-input folded cascode, 1.2 uA by design; 0.5 pF compensation with a 1 MOhm zero resistor;
-       a follower that holds NG above about 0.8 V
+     - PMOS-input folded cascode with a wide input pair in weak inversion and long, low-gm
+       sinks, 2 pF compensation with a 150 kOhm zero resistor, and a follower that holds NG
+       where a copy of MIN on VREF would carry about 4 nA
    * - cmi_input
      - MIN, the switched 50 nA keep-alive sink, Sdet, the test path through 0.5 MOhm and the
        1 MOhm TEST shunt
    * - cmi_mirror
      - seven 30 um2 PMOS units with cascodes (diode side, x1, five for x5); the unit gates are
-       driven by a PMOS follower from ND
+       driven by a PMOS follower from ND (its gate is the port SENSE, tied to ND in the channel)
+       biased at 2 uA, with a 0.17 pF pole capacitor on ND
    * - skim
      - self-cascode PMOS, 0 to 1 uA into XIN
    * - memory
      - memory transistor with cascode and shield, 1 pF MIM, CMOS switch with half-size
-       dummies, x5 steering, dump diode and SUB switch
+       dummies, x5 steering, dump diode and SUB switch, and a 400 nA cascode-bias generator
    * - mirror_1to5
-     - five PMOS diode units, one output unit on XIN, 25 nA cascoded trickle
+     - five PMOS diode units, one output unit on XIN, 50 nA cascoded trickle
    * - integrator
      - 3 pF MIM, reset switch, CMOS sample switch onto 300 fF, PMOS follower in its own well,
        keep-alive copy on VINT
@@ -126,48 +130,91 @@ Testbenches
    * - frame
      - error_pct
      - 500 nA of signal over 1 uA, 100 nA and 500 nA (skim at half) against 50 nA with the
-       skim off, twelve frames
+       skim off, twelve frames; the third frame at each background is read
    * - residual
-     - residual_ratio
-     - one background, frames 0 to 3, frame 3 with a known 200 nA signal for the gain
+     - residual_ratio, invalid_frames
+     - one background, frames 0 to 3 plain and frame 4 with a known 200 nA signal for the gain
    * - sigma
      - residual_pct
-     - the residual frames at 500 nA, one mismatch sample a run
+     - the residual frames at 500 nA with the calibration signal in frame 3, one mismatch
+       sample a run
    * - linearity
      - nonlinearity_pct
      - 0 to 500 nA of signal over 500 nA in six frames, at 4.5 V
+   * - range
+     - linear_range_v
+     - one integration of 800 nA with the sample switch closed, at 4.5 V
+   * - recovery
+     - invalid_frames, xin_h9_mv
+     - nine frames, the background stepping from 1 uA to 650 nA in mid-integration and back
+       three frames later, coarse skim left at its 1 uA setting
    * - bias
      - change_mv
-     - DC sweep of the detector from 0 to 1.5 uA, skim off, keep-alive on
+     - DC sweep of the detector from 0 to 1.5 uA in 50 nA steps, skim off, keep-alive on
    * - loop
      - phase_margin_deg
-     - loop gain opened at the amplifier's XIN input, detector and TEST connections
+     - input loop opened at the amplifier's XIN input, detector and TEST connections
+   * - mirror_loop
+     - phase_margin_deg
+     - cmi_mirror gate-drive loop opened at SENSE, at 20 nA and at 1.55 uA
    * - noise
-     - output_mv
+     - output_mv and its terms
      - .noise at the memorise and integrate operating points; measure/noise.py integrates
-       the spectra over the window and adds sampled kT/C
+       the spectra over the window, adds sampled kT/C and splits the sampled term by device
    * - power
      - power_uw
      - both supplies over one frame at 1 uA
    * - startup
      - settle_us
-     - bias core current after EN from a zero state
+     - every self-biased node after EN from a zero state, the worst of them
    * - sequencer
      - failures, unknown_outputs
      - the Icarus testbench of the sequencer
+   * - core_mirror, core_memory, core_return
+     - ratio and held errors
+     - each drawn block alone on ideal bench sources (signoff/heskim_core.toml)
    * - shifter, memory
      - delay, edges; held error, cascode voltage
      - block benches that no row uses
 
 The frame benches share benches/channel.inc (detector model, reference, output load) and
-benches/sequenced.inc (clock, enable, sequencer). VSKIM comes from a diode-connected replica
-skim carrying the target current, because the cosimulated sequencer cannot run a DC sweep
-and a transient in one process.
+benches/sequenced.inc (clock, enable, sequencer). Every frame bench starts from a zero
+state. The channel's supplies, reference and detector current rise from 0 V in 1 ns at the
+start of the transient, so its operating point is the unpowered channel. VSKIM comes from a
+diode-connected replica skim carrying the target current, on a supply of its own that is
+already up at that operating point, because the cosimulated sequencer cannot run a DC sweep
+and a transient in one process and a replica that starts from zero takes tens of
+microseconds to settle.
+
+A frame bench voids its run when the first h12 does not fall within 50 ns of 9 us. The
+residual bench also voids its run when the gain that its calibration frame shows is more
+than 5 % off the gain expected from the follower gain, the integration time and the kit's
+capacitors on VINT and the hold node (plus 52 fF of wiring), or when frames 2 and 3 differ
+by more than the residual limit.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench takes the noise of the integrating channel from .noise and
 integrates it over the 10 us window, takes the noise that the memory holds from a .noise at
 the memorise operating point, and adds kT/C of the reset, sample and memory capacitors.
+
+You run the corner crossings (slow and cold at 4.5 V, fast and hot at 4.5 V, and the
+passives at the other extreme of each) with ``make crossings``. They use their own
+configuration, benches/crossings.toml, and are not part of CI.
+
+Layout
+------
+
+layout/core.py draws the three core cells with klayout.db into build/gds (``make layout``),
+and signoff/heskim_core.toml holds them to zero DRC errors in KLayout and Magic, an LVS
+match in netgen, and one row on each block alone. The unit arrays are common-centroid with
+dummies at both ends tied to the supply. In mirror_1to5 the units form two rows of six, and
+each unit's halves are mirrored about the centre, so every unit, the output included, shares
+one centroid. In cmi_mirror the five x5 units are centred on the row and the diode and x1
+units sit one pitch either side of the centre. The memory's switch and its half-size
+dummies are mirrored about the well edge beside the memory transistor, and the hold node is
+joined on a short bar under the switch so that no signal track runs beside it.
+
+.. image:: core_layout.png
 
 Power
 -----
