@@ -30,12 +30,16 @@ tran 50n 150u uic
 let enable_s = v(timing)[0]
 let stop_s = time[length(time) - 1]
 
-* every node that a block biases for itself
+* every node that a block biases for itself, then the mirrors' gate lines
 * The bias core is read as the drop on its resistor. Nodes that bias PMOS
 * devices are counted from VDD, so 2 % is 2 % of their source-gate voltage.
+* The gate lines of cmi_mirror and mirror_1to5 carry the detector current, not a
+* bias, so they are timed apart as signal_settle_us; the frame benches show when
+* the first frame is valid.
 set nodes = ( xdut.xbias.src xdut.nb xdut.nc xdut.pb xdut.pc xdut.xmemory.vc xdut.xmemory.vs xdut.xmemory.n2 xdut.xmemory.p1 xdut.xamplifier.pd xdut.xamplifier.pdmid xdut.xamplifier.floor xdut.xmirror.g xdut.xmirror.vc xdut.xreturn.g )
 set labels = ( core nb nc pb pc memory_vc memory_vs memory_n2 memory_p1 amplifier_pd amplifier_pdmid amplifier_floor mirror_g mirror_vc return_g )
 set from_vdd = ( 0 0 0 1 1 0 0 0 1 1 1 0 1 1 1 )
+set signal_line = ( 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 )
 
 * time each node into 2 % of its final value
 * The final value is the mean of the last 5 us. A node whose mean over the 5 us
@@ -44,11 +48,13 @@ set from_vdd = ( 0 0 0 1 1 0 0 0 1 1 1 0 1 1 1 )
 let final_from = stop_s - 5u
 let earlier_from = stop_s - 10u
 let settle_us = 0
+let signal_settle_us = 0
 let index = 1
 while index <= 15
   set node = $nodes[$&index]
   set label = $labels[$&index]
   set vdd_side = $from_vdd[$&index]
+  set on_signal = $signal_line[$&index]
   if $vdd_side = 1
     let level = v(vdd) - v($node)
   else
@@ -68,10 +74,16 @@ while index <= 15
   end
   let settle_us_$label = node_us
   print settle_us_$label
-  if node_us > settle_us
-    let settle_us = node_us
+  if $on_signal = 1
+    if node_us > signal_settle_us
+      let signal_settle_us = node_us
+    end
+  else
+    if node_us > settle_us
+      let settle_us = node_us
+    end
   end
   let index = index + 1
 end
-print settle_us
+print settle_us signal_settle_us
 .endc
