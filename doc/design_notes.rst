@@ -221,3 +221,17 @@ and 8.7 fF from each of MEM5 and MEMB5, and M rises 2.76 V when SUB closes. The 
 now joined on a short bar under the switch, with the 1 pF capacitor stacked beside the
 memory transistor, which cut the coupling from M to 0.28 fF and the held error to -0.18,
 -0.16 and +0.09 % at tt, ss_cold and ff_hot.
+
+Nonlinearity after a frame with signal
+--------------------------------------
+
+The nonlinearity row is missed at ss_cold, 0.339 % of full scale against 0.3 %, and met at
+the other corners with 0.16 to 0.25 % (``signoff run`` on commit 21006ed). The error sits in
+the zero-signal frame alone. At ss_cold the step from 0 to 100 nA reads 257.9 mV and every
+later 100 nA step 263.4 to 263.5 mV, and tt and ff_hot show the same pattern with 4.2 and
+3.9 mV. The zero-signal frame is the only one that follows a frame without signal. When a
+signal ends at h0, MIN steps down by the signal, the keep-alive and the return at once and
+NG is driven onto its floor, so the memorise that follows starts from a state that does not
+depend on the size of the signal. The residual bench, whose frames carry no signal, shows
+frames 2 and 3 within 0.0002 of the limit of each other at ss_cold, so the frames are
+settled after enable. No fix has been tried yet, and the row stays open.

@@ -228,3 +228,81 @@ Findings of this first cut
      - Fixed in memory and mirror_1to5 with a second cascode that takes part of the drop.
        A scratch run of the first cmi_mirror showed +0.6 % in x1 at 5.5 V with VINT at
        0.6 V and 250 nA. It was not rerun on the follower version.
+
+Findings of the second cut
+--------------------------
+
+A review of the first cut's waveforms found the faults below. Runs written as ``run
+21006ed`` are ``signoff run signoff/heskim.toml`` on that commit, with the core drawn and
+extracted and every frame bench starting from a zero state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - N6
+     - At 1 uA on ss_cold the return over-subtracts through integration, MIN is cut off,
+       XIN climbs to 0.76 V and NG sits on its 0.73 V floor. After h0 XIN falls to 0.25 V
+       before MIN conducts, so the memory stores the loop's charging current and the next
+       frame over-subtracts again. The amplifier's 800 nA tail was larger than its 600 nA
+       sinks, so the fully steered branch ran dry.
+     - high
+     - cmi_amplifier redesigned: sinks carry more than the tail, and the NG floor sits
+       where a copy of MIN on VREF carries under 1 nA, so NG has about 0.25 V to climb.
+     - Residual row, 20 runs at five corners: met, worst 0.96 (ff_hot, 200 nA), and 0.04
+       to 0.24 at 1 uA (``run 21006ed``). Sigma row at fs_cold 0.66 % (4.44 % before),
+       no sample locked. Recovery row: one invalid frame after each step at every corner.
+   * - N7
+     - The memory samples the amplifier's input noise on XIN through the detector
+       capacitance. The folded sinks had about 20 times the input pair's gm.
+     - high
+     - Input pair wide and in weak inversion, sinks long and narrow, 2 pF with 150 kOhm
+       (gm times R below one, so the noise band ends near the unity-gain frequency).
+     - Noise row: 1.11 to 1.46 mV at the five corners, worst ff_hot (``run 21006ed``),
+       against 3.8 to 5.0 mV before. The bench prints the sampled term by contributor.
+   * - N8
+     - The cmi_mirror gate-drive follower is a loop with no stability figure.
+     - medium
+     - Mirror loop bench opened at the new SENSE port, and a row of the project's own.
+       Follower at 2 uA on a wider device, 0.17 pF pole on ND (design notes).
+     - Mirror loop row: 59.5 to 79.1 degrees at 20 nA and 1.55 uA at the five corners
+       (``run 21006ed``).
+   * - N9
+     - The first-frame timing check only echoed a message.
+     - medium
+     - The check is a measure in a 100 ns window that other figures rest on.
+     - A scratch copy with the clock 100 ns late is void in every frame bench.
+   * - N10
+     - The number of invalid frames after enable was no figure of its own.
+     - medium
+     - The residual bench prints invalid_frames, with a row of the project's own (at
+       most 2), and the frame benches read from frame 2 on.
+     - Invalid-frames row: 0 or 1 at every corner and background (``run 21006ed``).
+   * - N11
+     - No bench showed the integrator's 2.0 V range at 4.5 V.
+     - medium
+     - Range bench and a row of the project's own.
+     - Range row: 2.58 to 2.76 V at 4.5 V (``run 21006ed``).
+   * - N12
+     - The memory's VC and VS and the amplifier's PD settled 45 to 70 us after EN, so the
+       first frames from a zero state were wrong even at tt.
+     - high
+     - Memory cascode bias at 400 nA through short devices, PD biased at 100 nA through
+       small gates. The start-up bench times every self-biased node, and every frame
+       bench starts from a zero state.
+     - Start-up rows: every bias node within 2 % 5.9 us after EN at worst (ss_cold,
+       FLOOR), ``sim startup`` at the five corners after the gate lines were timed apart.
+       The mirrors' gate lines, which carry the detector current, settle 7.8 to 13.9 us
+       after EN at 100 nA, and the frame benches show frame 1 valid.
+   * - N13
+     - The residual bench's calibration gain was unchecked, and a zero-state run printed
+       3.52 MV/A where about 2.9 MV/A was expected.
+     - medium
+     - A run is void when the calibrated gain is more than 5 % off the gain from the
+       capacitors and the follower, or when frames 2 and 3 differ by more than the limit.
+     - Gain error -2.1 to +0.8 % in the residual runs of ``run 21006ed``; no run void.
