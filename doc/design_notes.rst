@@ -235,3 +235,38 @@ NG is driven onto its floor, so the memorise that follows starts from a state th
 depend on the size of the signal. The residual bench, whose frames carry no signal, shows
 frames 2 and 3 within 0.0002 of the limit of each other at ss_cold, so the frames are
 settled after enable. No fix has been tried yet, and the row stays open.
+
+Input loop locked into over-subtraction
+---------------------------------------
+
+At ss_cold and 1 uA, frame 2 began with XIN at 0.90 V, NG on its 0.72 V floor and the left
+fold node of the amplifier at 2.05 V. The 800 nA tail was larger than the 600 nA sinks, so
+the fully steered branch ran dry and its fold node rose. Its recovery, and 0.9 V of NG slew
+from the low floor, let XIN fall to 0.24 V before MIN conducted, and MIN then rang (708 nA
+half a step before h9, 295 nA at h9). The sinks now carry more than the whole tail, and the
+floor follower is set by a copy of MIN on VREF at six times its width, so MIN would carry
+under 1 nA there and NG has about 0.25 V to climb. A higher floor leaks into NG at the
+50 nA operating point: 2.6 nA of leak takes the loop gain at 20 nA down to 38 dB and moves
+XIN by 0.4 mV. With a first version of this amplifier the residual at ss_cold and 1 uA went
+from 1.85 to 0.058 of its limit, XIN fell only to 0.52 V, and MIN carried 495 nA at h9.
+
+The compensation sets the residual at 100 nA. With 1.6 pF and 100 kOhm MIN still rang at h9
+on the fast corners (ratio 1.01 at ff_hot, 1.19 at fs_cold), while slower settings left it
+short on ss_cold. The amplifier keeps 2 pF with 150 kOhm.
+
+A residual of -3.0 nA at ff_hot and 100 nA came from an 11 mV offset on XIN. The amplifier's
+second PMOS cascode, at l=2, had 3.2 V across it and its impact-ionization current put 82 nA
+into NG. At l=8 XIN sits at 0.6003 V.
+
+Sampled noise set by the amplifier's sinks
+------------------------------------------
+
+A .noise of each device at the memory gate, in the memorise state, gave 640 and 524 uV from
+the two folded sinks against a total of 1.12 mV. With 1 MOhm and 0.5 pF the product of gm
+and the zero resistor was 1.4, so the loop band reached the XIN pole and the noise ran flat
+to about 600 kHz. The input pair is now wide and in weak inversion (about 6 uS at 250 nA),
+the sinks are long and narrow, and gm times R is 0.9. The estimate fell from 4.37 to 1.26 mV
+at tt. A 100 kOhm zero resistor gave 1.18 mV but left XIN 31 mV from its final value at h12
+on 1 uA, against 26 mV. Filtering the bias lines in a scratch run showed that the largest
+share left enters through the follower bias of cmi_mirror (PB), not through the amplifier's
+own bias.

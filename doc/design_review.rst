@@ -305,4 +305,4 @@ extracted and every frame bench starting from a zero state.
      - medium
      - A run is void when the calibrated gain is more than 5 % off the gain from the
        capacitors and the follower, or when frames 2 and 3 differ by more than the limit.
-     - Gain error -2.1 to +0.8 % in the residual runs of ``run 21006ed``; no run void.
+     - Gain error -1.3 to +1.0 % in the residual runs of ``run 21006ed``; no run void.
