@@ -270,3 +270,121 @@ at tt. A 100 kOhm zero resistor gave 1.18 mV but left XIN 31 mV from its final v
 on 1 uA, against 26 mV. Filtering the bias lines in a scratch run showed that the largest
 share left enters through the follower bias of cmi_mirror (PB), not through the amplifier's
 own bias.
+
+Residual across the background range
+------------------------------------
+
+The residual row names four backgrounds, so the range between them was swept once at eight
+backgrounds on the drawn core (``signoff sim signoff/heskim.toml residual --corner
+tt,ss_cold --at background=100n,150n,200n,300n,400n,500n,700n,1u``, commit 21006ed with
+the start-up bench split). The table gives frame 2's residual in nA and its ratio to the
+limit. Every point is met, and frame 1 is the last invalid frame at each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Background
+     - tt (nA)
+     - tt (ratio)
+     - ss_cold (nA)
+     - ss_cold (ratio)
+   * - 100 nA
+     - +0.95
+     - 0.32
+     - +2.56
+     - 0.85
+   * - 150 nA
+     - -2.81
+     - 0.94
+     - -0.39
+     - 0.13
+   * - 200 nA
+     - -2.70
+     - 0.68
+     - -0.70
+     - 0.17
+   * - 300 nA
+     - -2.31
+     - 0.39
+     - -0.54
+     - 0.09
+   * - 400 nA
+     - -2.36
+     - 0.30
+     - -0.57
+     - 0.07
+   * - 500 nA
+     - -2.52
+     - 0.25
+     - -0.69
+     - 0.07
+   * - 700 nA
+     - -2.90
+     - 0.21
+     - -1.02
+     - 0.07
+   * - 1 uA
+     - -3.44
+     - 0.17
+     - -1.50
+     - 0.07
+
+At tt a nearly constant over-subtraction of 2.3 to 3.4 nA sets the figure from 150 nA up,
+and 150 nA is the worst point (0.94). The same sweep on the schematic core with a 25 nA
+trickle and the first follower gave -0.5 to -1.4 nA at tt, so the offset came with the
+drawn core or the 50 nA trickle. It has not been traced yet.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges
+allow (``make crossings``, commit 21006ed with the start-up bench split, schematic cells):
+slow and cold at 4.5 V, fast and hot at 4.5 V, slow and cold with the passives low, and
+fast and hot with the passives high. No block stopped working and no row was missed there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow, cold
+     - fast, hot, 4.5 V
+     - slow, cold, passives low
+     - fast, hot, passives high
+   * - startup, bias nodes (us)
+     - 5.86
+     - 3.07
+     - 5.16
+     - 1.91
+   * - startup, gate lines (us)
+     - 12.4
+     - 9.8
+     - 10.7
+     - 9.5
+   * - range (V)
+     - 2.63
+     - 2.75
+     - 2.62
+     - 2.90
+   * - loop, worst (degrees)
+     - 79.3
+     - 80.1
+     - 73.8
+     - 84.9
+   * - mirror_loop at 1.55 uA (degrees)
+     - 59.6
+     - 61.4
+     - 58.0
+     - 63.5
+   * - memory held error at 150 nA and 2.5 uA (%)
+     - -0.10, +0.04
+     - +0.15, +0.03
+     - -0.15, +0.04
+     - +0.23, +0.08
+   * - shifter delay (ns)
+     - 0.47 to 1.85
+     - 0.36 to 1.52
+     - 0.47 to 1.85
+     - 0.25 to 1.20
+
+The bias bench is left out of ``make crossings`` because of its DC sweep, and the whole-frame
+benches were not run at the crossings.
