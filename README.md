@@ -11,7 +11,7 @@ heskim is a long-wave infrared readout channel for a cooled detector, in SKY130 
                        sink         |   |         [memory] 1 pF, CMOS switch, half dummies
  VREF -------------------[cmi_amplifier]                 | SUB
                                                          v
-                 XIN <---------------------------[mirror_1to5] 5 diode units + 25 nA trickle, 1 out
+                 XIN <---------------------------[mirror_1to5] 5 diode units + 50 nA trickle, 1 out
  CLK EN TEST --[sequencer, 1.8 V]--[level_shifter]--> RST MEM SUB KA SMP DUMP TSEL, EN5
  [bias] beta multiplier on res_high_po, start-up, power-down --> every block
 ```
@@ -45,7 +45,7 @@ That CI run took 34 min 16 s on 8 cores (237 CPU-minutes), above the 30-minute a
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog and Yosys. `signoff run signoff/heskim.toml` runs every bench at the five corners and the mismatch samples, holds each figure to the specification, and plants the project's faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen. `signoff run signoff/heskim.toml` runs every bench at the five corners and the mismatch samples, holds each figure to the specification, and plants the project's faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -55,10 +55,23 @@ You run one frame pattern of the channel at typical, and print its figures, with
 make frame
 ```
 
-You run what CI runs (the sequencer build, the Python tests, `signoff run` whole, and the open items) with:
+You draw the core cells (cmi_mirror, memory and mirror_1to5) into build/gds, and make the picture of them in doc/, with:
+
+```
+make layout
+make layout-picture
+```
+
+You run each block's shortest bench at the corner crossings, outside CI, with:
+
+```
+make crossings
+```
+
+You run what CI runs (the sequencer build, the layout, the Python tests, `signoff run` whole on signoff/heskim_core.toml and signoff/heskim.toml, and the open items) with:
 
 ```
 make test
 ```
 
-The user guide (doc/user_guide.rst) describes the pins, frame, cells and testbenches. The design review table (doc/design_review.rst) and the design notes (doc/design_notes.rst) record the faults found and what was done about them.
+The user guide (doc/user_guide.rst) describes the pins, frame, cells, testbenches and layout. The design review table (doc/design_review.rst) and the design notes (doc/design_notes.rst) record the faults found and what was done about them.
