@@ -229,6 +229,25 @@ def unit_row(d, columns, y, w, l, left_dummy, right_dummy):
             d.rect("m1", min(strip.left, line - 0.15), strip.bottom, max(strip.right, line + 0.15), strip.top)
 
 
+def units_to_cascodes(d, unit_x, unit_top, stub_x, riser_x, first_row, second_row_top):
+    """Take each unit's drain up on its own met2 track, to a cascode source in the first
+    cascode row (stub_x) or, on met3, over to one in the second row (riser_x)."""
+    for unit, x_low in enumerate(unit_x):
+        track = unit_top + 0.65 + 0.6 * unit
+        d.wire("m1", [(x_low, unit_top), (x_low, track)], 0.3)
+        d.via(x_low, track, "m1", "m2")
+        if unit in stub_x:
+            x_high = stub_x[unit]
+            d.wire("m1", [(x_high, first_row), (x_high, track)], 0.3)
+            d.via(x_high, track, "m1", "m2")
+        else:
+            x_high = riser_x[unit]
+            d.wire("m3", [(x_high, track), (x_high, second_row_top)], 0.3)
+            d.via(x_high, track, "m2", "m3")
+            d.via(x_high, second_row_top, "m1", "m3")
+        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
+
+
 def mirror_1to5():
     d = Drawing("mirror_1to5")
     unit_w, unit_l = 2.0, 15.0
@@ -293,22 +312,8 @@ def mirror_1to5():
     upper_top = rows[1] + unit_l + 0.145
     riser_x = {3: casc_x[0] + 4.0, 4: casc_x[1] + 4.0, 5: casc_x[2] + 4.0}
     stub_x = {0: casc_x[0] + 0.8, 1: casc_x[1] + 1.7, 2: casc_x[2] + 2.1}
-    for unit in range(6):
-        track = upper_top + 0.65 + 0.6 * unit
-        x_low = columns[upper_order.index(unit)] + 0.45
-        d.wire("m1", [(x_low, upper_top), (x_low, track)], 0.3)
-        d.via(x_low, track, "m1", "m2")
-        if unit < 3:
-            x_high = stub_x[unit]
-            d.wire("m1", [(x_high, row_a - 0.145), (x_high, track)], 0.3)
-            d.via(x_high, track, "m1", "m2")
-        else:
-            x_high = riser_x[unit]
-            top = row_b + casc_l + 0.145
-            d.wire("m3", [(x_high, track), (x_high, top)], 0.3)
-            d.via(x_high, track, "m2", "m3")
-            d.via(x_high, top, "m1", "m3")
-        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
+    units_to_cascodes(d, [columns[upper_order.index(unit)] + 0.45 for unit in range(6)], upper_top,
+                      stub_x, riser_x, row_a - 0.145, row_b + casc_l + 0.145)
 
     # take G up to the cascode drains
     g_riser = (gate_left, rows[1] + unit_l / 2)
@@ -406,22 +411,8 @@ def cmi_mirror():
     unit_top = row + unit_l + 0.145
     stub_x = {0: casc_x[0] + 0.8, 1: casc_x[1] + 2.0, 2: casc_x[2] + 1.6, 3: casc_x[3] + 1.5}
     riser_x = {4: casc_x[0] + 4.0, 5: casc_x[1] + 4.0, 6: casc_x[2] + 4.0}
-    for unit in range(7):
-        track = unit_top + 0.65 + 0.6 * unit
-        x_low = columns[order.index(unit)] + 0.45
-        d.wire("m1", [(x_low, unit_top), (x_low, track)], 0.3)
-        d.via(x_low, track, "m1", "m2")
-        if unit in stub_x:
-            x_high = stub_x[unit]
-            d.wire("m1", [(x_high, row_a - 0.145), (x_high, track)], 0.3)
-            d.via(x_high, track, "m1", "m2")
-        else:
-            x_high = riser_x[unit]
-            top = row_b + casc_l + 0.145
-            d.wire("m3", [(x_high, track), (x_high, top)], 0.3)
-            d.via(x_high, track, "m2", "m3")
-            d.via(x_high, top, "m1", "m3")
-        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
+    units_to_cascodes(d, [columns[order.index(unit)] + 0.45 for unit in range(7)], unit_top,
+                      stub_x, riser_x, row_a - 0.145, row_b + casc_l + 0.145)
 
     # pull-up, as two fingers of w=10
     pull_x = 22.5
