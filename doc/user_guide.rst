@@ -219,16 +219,61 @@ joined on a short bar under the switch so that no signal track runs beside it.
 Power
 -----
 
-The power row is held at tt (61.7 uW in the CI run). The same bench at the other corners,
-``signoff sim signoff/heskim.toml power --corner ss_cold,ff_hot,sf_cold,fs_cold``, gives
-47.3, 92.6, 46.8 and 70.2 uW.
+The power row is held at tt (68.5 uW in ``signoff run`` on commit 21006ed). The same bench
+at the other corners, ``signoff sim signoff/heskim.toml power --corner
+ss_cold,ff_hot,sf_cold,fs_cold`` on commit 8a0ff33, gives 48.5, 106.6, 49.9 and 78.0 uW.
 
 CPU time
 --------
 
-One frame of the whole channel at tt takes about 7 s of CPU on one thread with reltol 1e-3
-and about 18 s with reltol 1e-4, against a budget of 10 s. These figures come from the
-residual bench at 500 nA (4.3 frames after the first 3 us), run by hand with ngspice on one
-thread: 37.9 s and 87.0 s in all, of which 5.8 s and 9.7 s load the models and solve the
-first 3 us. The residual moved by 0.04 nA between the two tolerances, so the benches use
-reltol 1e-3. The CPU time of the whole CI run is in the README.
+Each bench's CPU time for one run at tt on one thread, user plus system time of
+``signoff sim signoff/heskim.toml BENCH --corner tt`` (about 2 s of it is signoff's own), on
+commit 8a0ff33 with the core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - One run (s)
+     - Runs in CI
+   * - frame
+     - 107
+     - 5
+   * - residual
+     - 55
+     - 20
+   * - sigma
+     - 47
+     - 150
+   * - linearity
+     - 71
+     - 5
+   * - range
+     - 21
+     - 5
+   * - recovery
+     - 99
+     - 5
+   * - bias
+     - 105
+     - 5
+   * - loop
+     - 9
+     - 10
+   * - mirror_loop
+     - 7
+     - 10
+   * - noise
+     - 25
+     - 5
+   * - power
+     - 31
+     - 1
+   * - startup
+     - 25
+     - 5
+
+The 150 mismatch runs of the sigma row take about two thirds of CI. The sigma bench stops
+after its calibration frame 3, a fifth shorter than the residual bench. The bias bench
+steps its DC sweep by 50 nA, because under signoff's ngspice settings every DC point falls
+back on gmin stepping. The whole CI run is timed in the README.
