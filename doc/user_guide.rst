@@ -214,6 +214,24 @@ units sit one pitch either side of the centre. The memory's switch and its half-
 dummies are mirrored about the well edge beside the memory transistor, and the hold node is
 joined on a short bar under the switch so that no signal track runs beside it.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - cmi_mirror
+     - 57.03 x 37.98
+     - 2166
+   * - memory
+     - 83.88 x 34.38
+     - 2884
+   * - mirror_1to5
+     - 40.13 x 51.85
+     - 2081
+
+The areas are the figures CELL.area_um2 of ``signoff run signoff/heskim_core.toml``.
+
 .. image:: core_layout.png
 
 Power
