@@ -18,30 +18,37 @@ heskim is a long-wave infrared readout channel for a cooled detector, in SKY130 
 
 ## Results
 
-These figures come from `signoff run signoff/heskim.toml` in CI on 2026-12-20, on the schematics at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold), with 30 fixed-seed mismatch samples a corner for the sigma row. The table is the spec/table.md that signoff writes for that run. With every missed row listed in signoff/pending, the verdict is SIGNOFF OPEN. The core is not drawn yet, so the rows marked (E) are judged on the schematics, and the model rows (M) and the flow rows wait for their parts.
+These figures come from `.ci/run` on a clean clone of commit b135293 on 2026-12-21, that is `signoff run signoff/heskim_core.toml` and `signoff run signoff/heskim.toml`, at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold), with 30 fixed-seed mismatch samples a corner for the sigma row. Every frame bench starts from a zero state. The table is the spec/table.md that signoff wrote for that run. The core cells (cmi_mirror, memory, mirror_1to5) ran on their Magic-extracted netlists in every row, so the residual rows marked (E) are figures of the extracted core. The other cells are schematics with estimated wire loads, and the rows marked (S) are those figures. signoff labels every status of this configuration "on the schematic", because its kind, models, has no extracted status. The model rows (M) and the flow rows wait for their parts. With every missed row listed in signoff/pending, the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole channel with sequencer: 500 nA signal over each background of a 1 uA, 100 nA, 500 nA pattern (skim at half), against the same signal over 50 nA with the skim off | at most 10 | 0.72638 | % | tt | 0.20942 | 0.72638 | met on the schematic |
-| The same frame pattern at every corner | at most 10 | 0.84588 | % | ff_hot | 0.030343 | 0.84588 | met on the schematic |
-| (E) Residual background, less the keep-alive current, over the larger of 2% of background and 3 nA; coarse skim at half the background, no trim | at most 1 | 1.8535 |  | ss_cold background=1u | 0.047661 | 1.8535 | missed on the schematic |
-| (S) Residual at 500 nA background, as a share of background, fixed-seed mismatch | at most 1 | 4.435 | % | fs_cold, sigma of 30 samples | 0.54931 | 4.435 | missed on the schematic |
-| (S) Signal current to output, shunt included, 0 to 500 nA | at most 0.3 | 1.1468 | % of full scale | ff_hot vdd=4.5 | 0.039665 | 1.1468 | missed on the schematic |
-| (S) Detector bias change for detector current 0 to 1.5 uA | at most 2 | 1.2433 | mV | fs_cold | 1.1984 | 1.2433 | met on the schematic |
-| (S) Input-stage feedback loop | at least 55 | 62.974 | degrees | ff_hot iin=20n | 62.974 | 93.102 | met on the schematic |
-| (S) Output noise at 500 nA background and 500 nA signal, an estimate from .noise plus sampled kT/C | at most 1.5 | 4.9685 | mV rms | ff_hot | 3.8467 | 4.9685 | missed on the schematic |
-| (S) Channel power with 1 uA background | at most 250 | 61.656 | uW | tt | 61.656 | 61.656 | met on the schematic |
+| Whole channel with sequencer: 500 nA signal over each background of a 1 uA, 100 nA, 500 nA pattern (skim at half), against the same signal over 50 nA with the skim off | at most 10 | 1.374 | % | tt | 0.02784 | 1.374 | met on the schematic |
+| The same frame pattern at every corner | at most 10 | 1.4594 | % | ss_cold | 0.00098082 | 1.4594 | met on the schematic |
+| (E) Residual background, less the keep-alive current, over the larger of 2% of background and 3 nA; coarse skim at half the background, no trim | at most 1 | 0.96118 |  | ff_hot background=200n | 0.019201 | 0.96118 | met on the schematic |
+| (S) Residual at 500 nA background, as a share of background, fixed-seed mismatch | at most 1 | 0.66155 | % | fs_cold, sigma of 30 samples | 0.58665 | 0.66155 | met on the schematic |
+| (S) Signal current to output, shunt included, 0 to 500 nA | at most 0.3 | 0.33882 | % of full scale | ss_cold vdd=4.5 | 0.1598 | 0.33882 | missed on the schematic |
+| (S) Detector bias change for detector current 0 to 1.5 uA | at most 2 | 1.0788 | mV | fs_cold | 0.965 | 1.0788 | met on the schematic |
+| (S) Input-stage feedback loop | at least 55 | 74.426 | degrees | ff_hot iin=20n | 74.426 | 126.31 | met on the schematic |
+| (S) Output noise at 500 nA background and 500 nA signal, an estimate from .noise plus sampled kT/C | at most 1.5 | 1.4648 | mV rms | ff_hot | 1.1139 | 1.4648 | met on the schematic |
+| (S) Channel power with 1 uA background | at most 250 | 68.462 | uW | tt | 68.462 | 68.462 | met on the schematic |
 | (M) FPN across 16 pixels with 8% dark-current nonuniformity at 300 nA, without over with suppression | at least 6 |  | x |  |  |  | not measured |
-| (E) Stretch: residual within the larger of 1% of background and 1.5 nA | at most 0.5 | 1.8535 |  | ss_cold background=1u | 0.047661 | 1.8535 | missed on the schematic (stretch) |
-| Bias reference within 2% of its final current after EN rises, from a zero state | at most 10 | 1.0807 | us | ff_hot | 0.79662 | 1.0807 | met on the schematic |
+| (E) Stretch: residual within the larger of 1% of background and 1.5 nA | at most 0.5 | 0.96118 |  | ff_hot background=200n | 0.019201 | 0.96118 | missed on the schematic (stretch) |
+| Bias reference within 2% of its final current after EN rises, from a zero state | at most 10 | 5.8487 | us | ss_cold | 1.6223 | 5.8487 | met on the schematic |
 | (M) Model residual minus transistor residual, over the larger of 0.5% of background and 0.5 nA | at most 1 |  |  |  |  |  | not measured |
 | Self-checking bench around the model of the frame and TEST sequences | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations after the OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, printed once for each flow corner | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, printed once for each flow corner | at least 0 |  | ns |  |  |  | not measured |
+| Every self-biased node within 2% of its final value after EN rises, from a zero state: bias core, NB, NC, PB, PC, the memory's cascode bias, the amplifier's PD and FLOOR (PMOS nodes counted from VDD) | at most 10 | 5.8487 | us | ss_cold | 1.6223 | 5.8487 | met on the schematic |
+| Frames after enable, from a zero state, that miss the residual limit before every later frame meets it; the user guide says to read no frame before the third | at most 2 | 1 |  | tt background=100n | 0 | 1 | met on the schematic |
+| Frames from a background step on, the step frame first, that miss the residual limit: 1 uA to 650 nA in mid-integration and back three frames later, coarse skim left at 500 nA | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
+| cmi_mirror gate-drive follower loop, opened at SENSE, at the least and the most mirror current of a frame (1.5 uA with the 50 nA keep-alive) | at least 55 | 59.496 | degrees | sf_cold mirror_current=1.55u | 59.496 | 79.055 | met on the schematic |
+| Output swing from the reset level over which detector charge to OUT stays within 0.3% of that swing from its end-point line | at least 2 | 2.58 | V | sf_cold vdd=4.5 | 2.58 | 2.76 | met on the schematic |
 
-That CI run took 34 min 16 s on 8 cores (237 CPU-minutes), above the 30-minute aim; the 150 mismatch runs of the sigma row take most of it. One frame of the whole channel takes about 7 s of CPU on one thread (user guide, CPU time).
+The core configuration ended SIGNOFF PASS in the same run: zero DRC errors in KLayout and Magic and an LVS match for each of the three cells, its three block rows met at tt, ss_cold and ff_hot, and both of its planted faults caught (an extra output unit in the mirror_1to5 schematic, and a unit gate left off the common gate line in the layout). The cells are 2166, 2884 and 2081 um2.
+
+That CI run took 22 min 31 s on 8 cores and 161 CPU-minutes (user plus system time); the 150 mismatch runs of the sigma row take about two thirds of it. The user guide gives each bench's CPU time.
 
 ## Tools
 
