@@ -18,7 +18,7 @@ heskim is a long-wave infrared readout channel for a cooled detector, in SKY130 
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit b135293 on 2026-12-21, that is `signoff run signoff/heskim_core.toml` and `signoff run signoff/heskim.toml`, at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold), with 30 fixed-seed mismatch samples a corner for the sigma row. Every frame bench starts from a zero state. The table is the spec/table.md that signoff wrote for that run. The core cells (cmi_mirror, memory, mirror_1to5) ran on their Magic-extracted netlists in every row, so the residual rows marked (E) are figures of the extracted core. The other cells are schematics with estimated wire loads, and the rows marked (S) are those figures. signoff labels every status of this configuration "on the schematic", because its kind, models, has no extracted status. The model rows (M) and the flow rows wait for their parts. With every missed row listed in signoff/pending, the verdict is SIGNOFF OPEN.
+These figures come from `.ci/run` on a clean clone of commit b135293 on 2026-12-21, that is `signoff run signoff/heskim_core.toml` and `signoff run signoff/heskim.toml`, at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold), with 30 fixed-seed mismatch samples a corner for the sigma row. Every frame bench starts from a zero state. The table is the spec/table.md that signoff wrote for that run. Every row ran with the core cells (cmi_mirror, memory, mirror_1to5) on their Magic-extracted netlists and the other cells as schematics with estimated wire loads, so the residual rows marked (E) are judged on the extracted core, as the specification asks. signoff labels every status of this configuration "on the schematic", because its kind, models, has no extracted status. The model rows (M) and the flow rows wait for their parts. With every missed row listed in signoff/pending, the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
