@@ -222,54 +222,23 @@ now joined on a short bar under the switch, with the 1 pF capacitor stacked besi
 memory transistor, which cut the coupling from M to 0.28 fF and the held error to -0.18,
 -0.16 and +0.09 % at tt, ss_cold and ff_hot.
 
-Nonlinearity after a frame with signal
---------------------------------------
+Nonlinearity at ss_cold
+-----------------------
 
 The nonlinearity row is missed at ss_cold, 0.339 % of full scale against 0.3 %, and met at
-the other corners with 0.16 to 0.25 % (``signoff run`` on commit 21006ed). The error sits in
-the zero-signal frame alone. At ss_cold the step from 0 to 100 nA reads 257.9 mV and every
-later 100 nA step 263.4 to 263.5 mV, and tt and ff_hot show the same pattern with 4.2 and
-3.9 mV. The zero-signal frame is the only one that follows a frame without signal. When a
-signal ends at h0, MIN steps down by the signal, the keep-alive and the return at once and
-NG is driven onto its floor, so the memorise that follows starts from a state that does not
-depend on the size of the signal. The residual bench, whose frames carry no signal, shows
-frames 2 and 3 within 0.0002 of the limit of each other at ss_cold, so the frames are
-settled after enable. No fix has been tried yet, and the row stays open.
+the other corners with 0.16 to 0.25 % (``signoff run`` on commit 21006ed). At ss_cold the
+first 100 nA of signal reads 257.9 mV and every later 100 nA step 263.4 to 263.5 mV, and tt
+and ff_hot show the same pattern with 4.2 and 3.9 mV. A probe of frames 2, 3 and 4 (0, 0
+and 100 nA of signal in the frame before) read the same memorise at h9 in each, MIN at
+242.2, 242.2 and 242.1 nA and the memory gate within 0.1 mV, so the memorise does not carry
+the error. Every signal frame loses about 5.5 mV whatever its size, because the input
+mirror is still settling from the signal step at h10 when integration starts at h12, and
+it settles faster at the larger currents.
 
-Input loop locked into over-subtraction
----------------------------------------
-
-At ss_cold and 1 uA, frame 2 began with XIN at 0.90 V, NG on its 0.72 V floor and the left
-fold node of the amplifier at 2.05 V. The 800 nA tail was larger than the 600 nA sinks, so
-the fully steered branch ran dry and its fold node rose. Its recovery, and 0.9 V of NG slew
-from the low floor, let XIN fall to 0.24 V before MIN conducted, and MIN then rang (708 nA
-half a step before h9, 295 nA at h9). The sinks now carry more than the whole tail, and the
-floor follower is set by a copy of MIN on VREF at six times its width, so MIN would carry
-under 1 nA there and NG has about 0.25 V to climb. A higher floor leaks into NG at the
-50 nA operating point: 2.6 nA of leak takes the loop gain at 20 nA down to 38 dB and moves
-XIN by 0.4 mV. With a first version of this amplifier the residual at ss_cold and 1 uA went
-from 1.85 to 0.058 of its limit, XIN fell only to 0.52 V, and MIN carried 495 nA at h9.
-
-The compensation sets the residual at 100 nA. With 1.6 pF and 100 kOhm MIN still rang at h9
-on the fast corners (ratio 1.01 at ff_hot, 1.19 at fs_cold), while slower settings left it
-short on ss_cold. The amplifier keeps 2 pF with 150 kOhm.
-
-A residual of -3.0 nA at ff_hot and 100 nA came from an 11 mV offset on XIN. The amplifier's
-second PMOS cascode, at l=2, had 3.2 V across it and its impact-ionization current put 82 nA
-into NG. At l=8 XIN sits at 0.6003 V.
-
-Sampled noise set by the amplifier's sinks
-------------------------------------------
-
-A .noise of each device at the memory gate, in the memorise state, gave 640 and 524 uV from
-the two folded sinks against a total of 1.12 mV. With 1 MOhm and 0.5 pF the product of gm
-and the zero resistor was 1.4, so the loop band reached the XIN pole and the noise ran flat
-to about 600 kHz. The input pair is now wide and in weak inversion (about 6 uS at 250 nA),
-the sinks are long and narrow, and gm times R is 0.9. The estimate fell from 4.37 to 1.26 mV
-at tt. A 100 kOhm zero resistor gave 1.18 mV but left XIN 31 mV from its final value at h12
-on 1 uA, against 26 mV. Filtering the bias lines in a scratch run showed that the largest
-share left enters through the follower bias of cmi_mirror (PB), not through the amplifier's
-own bias.
+A faster mirror loop (the 0.13 pF pole capacitor of the first cut instead of 0.17 pF) gave
+0.279 % at ss_cold and 0.202 % at tt, and still 57.7 degrees in the gate-drive loop, but the
+residual at 150 nA went to 1.60 of its limit at ff_hot and 1.05 at tt (``sim residual`` on
+the drawn core), so it was taken back. The row stays open.
 
 Residual across the background range
 ------------------------------------
@@ -330,9 +299,18 @@ limit. Every point is met, and frame 1 is the last invalid frame at each.
      - 0.07
 
 At tt a nearly constant over-subtraction of 2.3 to 3.4 nA sets the figure from 150 nA up,
-and 150 nA is the worst point (0.94). The same sweep on the schematic core with a 25 nA
-trickle and the first follower gave -0.5 to -1.4 nA at tt, so the offset came with the
-drawn core or the 50 nA trickle. It has not been traced yet.
+and 150 nA is the worst point (0.94). At 150 nA the fast corners miss the row: 1.54 of the
+limit (-4.63 nA) at ff_hot and 1.27 (-3.82 nA) at fs_cold, with 0.83 at sf_cold (``signoff
+sim signoff/heskim.toml residual --corner ff_hot,fs_cold,sf_cold --at background=150n`` on
+commit ee336a7). The four backgrounds that the residual row names do not include 150 nA,
+so a row of the project's own now holds it at every corner.
+
+Two attempts were made. With the 25 nA trickle back, ff_hot at 150 nA read -3.37 nA (1.12)
+and tt -1.68 nA, against -4.63 and -2.81 nA with 50 nA, so about 2.3 % of the trickle is not
+returned; but the 25 nA trickle leaves ss_cold at 100 nA at 1.13. The same 25 nA run on the
+schematic core read -2.2 nA at ff_hot, so about 1.2 nA comes with the extracted core. The
+faster mirror loop of the nonlinearity note made 150 nA worse (1.60 at ff_hot). The cause
+of the remaining offset has not been traced, and the row stays open.
 
 Corner crossings
 ----------------
