@@ -255,7 +255,9 @@ extracted and every frame bench starting from a zero state.
      - cmi_amplifier redesigned: sinks carry more than the tail, and the NG floor sits
        where a copy of MIN on VREF carries under 1 nA, so NG has about 0.25 V to climb.
      - Residual row, 20 runs at five corners: met, worst 0.96 (ff_hot, 200 nA), and 0.04
-       to 0.24 at 1 uA (``run 21006ed``). Sigma row at fs_cold 0.66 % (4.44 % before),
+       to 0.24 at 1 uA (``run 21006ed``). A sweep of eight backgrounds found 150 nA
+       missed on ff_hot and fs_cold (1.54 and 1.27) by an over-subtraction that is not
+       this lock (design notes), now a row of the project's own. Sigma row at fs_cold 0.66 % (4.44 % before),
        no sample locked. Recovery row: one invalid frame after each step at every corner.
    * - N7
      - The memory samples the amplifier's input noise on XIN through the detector
