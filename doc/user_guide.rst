@@ -259,7 +259,7 @@ commit 8a0ff33 with the core extracted:
      - 5
    * - residual
      - 55
-     - 20
+     - 25
    * - sigma
      - 47
      - 150

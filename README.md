@@ -18,7 +18,7 @@ heskim is a long-wave infrared readout channel for a cooled detector, in SKY130 
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit b135293 on 2026-12-21, that is `signoff run signoff/heskim_core.toml` and `signoff run signoff/heskim.toml`, at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold), with 30 fixed-seed mismatch samples a corner for the sigma row. Every frame bench starts from a zero state. The table is the spec/table.md that signoff wrote for that run. Every row ran with the core cells (cmi_mirror, memory, mirror_1to5) on their Magic-extracted netlists and the other cells as schematics with estimated wire loads, so the residual rows marked (E) are judged on the extracted core, as the specification asks. signoff labels every status of this configuration "on the schematic", because its kind, models, has no extracted status. The model rows (M) and the flow rows wait for their parts. With every missed row listed in signoff/pending, the verdict is SIGNOFF OPEN.
+These figures come from `.ci/run` on a clean clone of commit b3ad91b on 2026-12-21, that is `signoff run signoff/heskim_core.toml` and `signoff run signoff/heskim.toml`, at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold), with 30 fixed-seed mismatch samples a corner for the sigma row. Every frame bench starts from a zero state. The table is the spec/table.md that signoff wrote for that run. Every row ran with the core cells (cmi_mirror, memory, mirror_1to5) on their Magic-extracted netlists and the other cells as schematics with estimated wire loads, so the residual rows marked (E) are judged on the extracted core, as the specification asks. signoff labels every status of this configuration "on the schematic", because its kind, models, has no extracted status. The model rows (M) and the flow rows wait for their parts. With every missed row listed in signoff/pending, the verdict is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,14 +41,17 @@ These figures come from `.ci/run` on a clean clone of commit b135293 on 2026-12-
 | Worst setup slack, printed once for each flow corner | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, printed once for each flow corner | at least 0 |  | ns |  |  |  | not measured |
 | Every self-biased node within 2% of its final value after EN rises, from a zero state: bias core, NB, NC, PB, PC, the memory's cascode bias, the amplifier's PD and FLOOR (PMOS nodes counted from VDD) | at most 10 | 5.8487 | us | ss_cold | 1.6223 | 5.8487 | met on the schematic |
+| (E) The residual row at 150 nA, between the backgrounds that it names, where a sweep of eight backgrounds found the worst point | at most 1 | 1.5515 |  | ff_hot background=150n | 0.12994 | 1.5515 | missed on the schematic |
 | Frames after enable, from a zero state, that miss the residual limit before every later frame meets it; the user guide says to read no frame before the third | at most 2 | 1 |  | tt background=100n | 0 | 1 | met on the schematic |
 | Frames from a background step on, the step frame first, that miss the residual limit: 1 uA to 650 nA in mid-integration and back three frames later, coarse skim left at 500 nA | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
 | cmi_mirror gate-drive follower loop, opened at SENSE, at the least and the most mirror current of a frame (1.5 uA with the 50 nA keep-alive) | at least 55 | 59.496 | degrees | sf_cold mirror_current=1.55u | 59.496 | 79.055 | met on the schematic |
 | Output swing from the reset level over which detector charge to OUT stays within 0.3% of that swing from its end-point line | at least 2 | 2.58 | V | sf_cold vdd=4.5 | 2.58 | 2.76 | met on the schematic |
 
+The residual row names four backgrounds, and a sweep of eight between 100 nA and 1 uA (design notes) found its worst point at 150 nA, so the project holds that point in a row of its own, which is missed on ff_hot and fs_cold. The nonlinearity row is missed at ss_cold.
+
 The core configuration ended SIGNOFF PASS in the same run: zero DRC errors in KLayout and Magic and an LVS match for each of the three cells, its three block rows met at tt, ss_cold and ff_hot, and both of its planted faults caught (an extra output unit in the mirror_1to5 schematic, and a unit gate left off the common gate line in the layout). The cells are 2166, 2884 and 2081 um2.
 
-That CI run took 22 min 31 s on 8 cores and 161 CPU-minutes (user plus system time); the 150 mismatch runs of the sigma row take about two thirds of it. The user guide gives each bench's CPU time.
+That CI run took 19 min 17 s on 8 cores and 150 CPU-minutes (user plus system time); the 150 mismatch runs of the sigma row take about two thirds of it. The user guide gives each bench's CPU time.
 
 ## Tools
 
