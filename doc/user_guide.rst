@@ -291,7 +291,7 @@ commit 8a0ff33 with the core extracted:
      - 25
      - 5
 
-The 150 mismatch runs of the sigma row take about two thirds of CI. The sigma bench stops
+The 150 mismatch runs of the sigma row take about three quarters of CI. The sigma bench stops
 after its calibration frame 3, a fifth shorter than the residual bench. The bias bench
 steps its DC sweep by 50 nA, because under signoff's ngspice settings every DC point falls
 back on gmin stepping. The whole CI run is timed in the README.

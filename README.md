@@ -51,7 +51,7 @@ The residual row names four backgrounds, and a sweep of eight between 100 nA and
 
 The core configuration ended SIGNOFF PASS in the same run: zero DRC errors in KLayout and Magic and an LVS match for each of the three cells, its three block rows met at tt, ss_cold and ff_hot, and both of its planted faults caught (an extra output unit in the mirror_1to5 schematic, and a unit gate left off the common gate line in the layout). The cells are 2166, 2884 and 2081 um2.
 
-That CI run took 19 min 17 s on 8 cores and 150 CPU-minutes (user plus system time); the 150 mismatch runs of the sigma row take about two thirds of it. The user guide gives each bench's CPU time.
+That CI run took 19 min 17 s on 8 cores and 150 CPU-minutes (user plus system time); the 150 mismatch runs of the sigma row take about three quarters of it. The user guide gives each bench's CPU time.
 
 ## Tools
 
