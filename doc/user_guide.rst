@@ -290,8 +290,24 @@ commit 8a0ff33 with the core extracted:
    * - startup
      - 25
      - 5
+   * - sequencer
+     - 2
+     - 1
+   * - core_mirror
+     - 3
+     - 3
+   * - core_memory
+     - 4
+     - 3
+   * - core_return
+     - 3
+     - 3
 
+The core configuration, ``signoff run signoff/heskim_core.toml`` with its DRC, LVS,
+extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128).
 The 150 mismatch runs of the sigma row take about three quarters of CI. The sigma bench stops
 after its calibration frame 3, a fifth shorter than the residual bench. The bias bench
 steps its DC sweep by 50 nA, because under signoff's ngspice settings every DC point falls
-back on gmin stepping. The whole CI run is timed in the README.
+back on gmin stepping. ngspice's KLU solver was tried on the residual bench and is not
+used: its time step collapsed near 7.5 us, where the cosimulated sequencer fell behind,
+and the run had not finished after 10 minutes. The whole CI run is timed in the README.
