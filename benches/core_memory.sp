@@ -5,12 +5,13 @@ vdd VDD 0 {vdd}
 vnb NB 0 0.772
 vnc NC 0 1.076
 
-* phases with 10 ns edges: a long settling memorise, then a 4 us one
+* phases with 10 ns edges: a long settling memorise, then a 4 us one;
+* DUMP falls as MEM closes, as in the frame
 .param stored=250n
 vmem MEM5 0 pwl(0 0 3u 0 3.01u {vdd} 13u {vdd} 13.01u 0 15u 0 15.01u {vdd} 19u {vdd} 19.01u 0)
 vmemb MEMB5 0 pwl(0 {vdd} 3u {vdd} 3.01u 0 13u 0 13.01u {vdd} 15u {vdd} 15.01u 0 19u 0 19.01u {vdd})
-vdump DUMP5 0 pwl(0 {vdd} 2.5u {vdd} 2.51u 0 13.5u 0 13.51u {vdd} 14.5u {vdd} 14.51u 0 19.5u 0 19.51u {vdd})
-vdumpb DUMPB5 0 pwl(0 0 2.5u 0 2.51u {vdd} 13.5u {vdd} 13.51u 0 14.5u 0 14.51u {vdd} 19.5u {vdd} 19.51u 0)
+vdump DUMP5 0 pwl(0 {vdd} 3u {vdd} 3.01u 0 13.5u 0 13.51u {vdd} 15u {vdd} 15.01u 0 19.5u 0 19.51u {vdd})
+vdumpb DUMPB5 0 pwl(0 0 3u 0 3.01u {vdd} 13.5u {vdd} 13.51u 0 15u 0 15.01u {vdd} 19.5u {vdd} 19.51u 0)
 vsub SUB5 0 pwl(0 0 13.5u 0 13.51u {vdd} 14.5u {vdd} 14.51u 0 19.5u 0 19.51u {vdd})
 vsubb SUBB5 0 pwl(0 {vdd} 13.5u {vdd} 13.51u 0 14.5u 0 14.51u {vdd} 19.5u {vdd} 19.51u 0)
 

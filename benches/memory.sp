@@ -7,10 +7,11 @@ vl_en L_EN 0 {vddd}
 xshift_en L_EN EN5 ENB5 VDDD VDD 0 level_shifter
 xbias EN5 ENB5 NB NC PB PC VDD 0 bias
 
-* phases through the channel's shifters: a long settling memorise, then a 4 us one
+* phases through the channel's shifters: a long settling memorise, then a 4 us one;
+* DUMP falls as MEM closes, as in the frame
 .param stored=250n
 vl_mem L_MEM 0 pwl(0 0 3u 0 3.001u {vddd} 13u {vddd} 13.001u 0 15u 0 15.001u {vddd} 19u {vddd} 19.001u 0)
-vl_dump L_DUMP 0 pwl(0 {vddd} 2.5u {vddd} 2.501u 0 13.5u 0 13.501u {vddd} 14.5u {vddd} 14.501u 0 19.5u 0 19.501u {vddd})
+vl_dump L_DUMP 0 pwl(0 {vddd} 3u {vddd} 3.001u 0 13.5u 0 13.501u {vddd} 15u {vddd} 15.001u 0 19.5u 0 19.501u {vddd})
 vl_sub L_SUB 0 pwl(0 0 13.5u 0 13.501u {vddd} 14.5u {vddd} 14.501u 0 19.5u 0 19.501u {vddd})
 xshift_mem L_MEM MEM5 MEMB5 VDDD VDD 0 level_shifter
 xshift_dump L_DUMP DUMP5 DUMPB5 VDDD VDD 0 level_shifter

@@ -14,7 +14,7 @@ rdetector DET DRET 1meg
 vdetector_return DRET 0 0.6
 cdetector DET 0 1p
 ctester TESTIN 0 10p
-idetector DET 0 dc {mirror_current > 1u ? mirror_current - 50n : mirror_current}
+idetector DET 0 dc {mirror_current > 1u ? mirror_current - 100n : mirror_current}
 vcurrent_value IMV 0 {mirror_current}
 
 * phase drivers: enabled, detector connected

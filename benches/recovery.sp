@@ -21,7 +21,7 @@ vup_value UPV 0 {t_up}
 .control
 set num_threads=1
 save v(out) v(l_rst) v(l_smp) v(set) v(vref) v(xdut.xin) v(xdut.vint) v(xdut.xintegrator.hold) v(highv) v(lowv) v(upv)
-save @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau4.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * run nine frames from a zero state and read frame 8's sample
 tran 100n 152.2u

@@ -26,7 +26,7 @@ vcalibration_frame CALF 0 {calibration_frame}
 .control
 set num_threads=1
 save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv) v(calf) v(xdut.vint) v(xdut.xintegrator.hold)
-save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] v(xdut.xmemory.mg)
+save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau4.msky130_fd_pr__nfet_g5v0d10v5[id] v(xdut.xmemory.mg)
 
 run
 let calibration_frame = floor(v(calf)[0] + 0.5)
@@ -82,8 +82,8 @@ let at_h11 = t_reset_2 - 0.5u
 let at_h14 = t_reset_2 + 1u
 let at_middle = t_reset_2 + 5u
 let min_current = abs(@m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id])
-let keepalive_sink = abs(@m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id])
-let keepalive_copy = abs(@m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id])
+let keepalive_sink = abs(@m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xinput.xnka3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xinput.xnka4.msky130_fd_pr__nfet_g5v0d10v5[id])
+let keepalive_copy = abs(@m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xintegrator.xkau3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xintegrator.xkau4.msky130_fd_pr__nfet_g5v0d10v5[id])
 meas tran min_h9 find min_current at=$&before_h9
 meas tran keepalive_sink_a find keepalive_sink at=$&at_middle
 meas tran keepalive_copy_a find keepalive_copy at=$&at_middle

@@ -26,6 +26,8 @@ module sequencer (
     logic       rst_rise;
     logic       smp_fall;
     logic       smp_rise;
+    logic       dump_rise;
+    logic       dump_fall;
 
     // Synchronise the enable release
     always_ff @(posedge clk or negedge en) begin
@@ -53,7 +55,7 @@ module sequencer (
             sub_skip <= 1'b0;
             sub      <= 1'b0;
             ka       <= 1'b0;
-            dump     <= 1'b1;
+            dump_rise <= 1'b1;
             rst_rise <= 1'b0;
             smp_rise <= 1'b1;
         end else begin
@@ -64,7 +66,7 @@ module sequencer (
                     parity   <= parity ^ test;
                     sub      <= 1'b0;
                     ka       <= 1'b0;
-                    dump     <= 1'b0;
+                    dump_rise <= 1'b0;
                     rst_rise <= 1'b0;
                     smp_rise <= 1'b1;
                 end
@@ -72,7 +74,7 @@ module sequencer (
                 4'd5: begin
                     sub  <= ~sub_skip;
                     ka   <= 1'b1;
-                    dump <= 1'b1;
+                    dump_rise <= 1'b1;
                 end
                 4'd6: rst_rise <= 1'b1;
                 default: ;
@@ -86,15 +88,20 @@ module sequencer (
             rst_fall <= 1'b1;
             mem      <= 1'b0;
             smp_fall <= 1'b0;
+            dump_fall <= 1'b1;
         end else begin
             case (count)
                 4'd0: begin
                     rst_fall <= 1'b1;
                     mem      <= 1'b1;
                     smp_fall <= 1'b0;
+                    dump_fall <= 1'b0;
                 end
                 4'd4: mem      <= 1'b0;
-                4'd5: smp_fall <= 1'b1;
+                4'd5: begin
+                    smp_fall <= 1'b1;
+                    dump_fall <= 1'b1;
+                end
                 4'd6: rst_fall <= 1'b0;
                 default: ;
             endcase
@@ -102,12 +109,15 @@ module sequencer (
     end
 
     // Merge the two edges
-    // A clock edge changes at most one input of each gate, so RST and SMP
+    // DUMP rises at h10 and falls at h1 with MEM, so x5 stays on the dump while
+    // SUB is open and MEM is not yet closed, and the memory drain never floats.
+    // A clock edge changes at most one input of each gate, so RST, SMP and DUMP
     // cannot glitch. The reset values of each pair are chosen so that EN going
     // low at any step also moves the output monotonically.
     always_comb begin
         rst = rst_fall & ~rst_rise;
         smp = smp_fall & ~smp_rise;
+        dump = dump_rise | dump_fall;
     end
 
 endmodule
