@@ -225,29 +225,98 @@ memory transistor, which cut the coupling from M to 0.28 fF and the held error t
 Nonlinearity at ss_cold
 -----------------------
 
-The nonlinearity row is missed at ss_cold, 0.339 % of full scale against 0.3 %, and met at
+The nonlinearity row was missed at ss_cold, 0.339 % of full scale against 0.3 %, and met at
 the other corners with 0.16 to 0.25 % (``signoff run`` on commit 21006ed). At ss_cold the
-first 100 nA of signal reads 257.9 mV and every later 100 nA step 263.4 to 263.5 mV, and tt
-and ff_hot show the same pattern with 4.2 and 3.9 mV. A probe of frames 2, 3 and 4 (0, 0
+first 100 nA of signal read 257.9 mV and every later 100 nA step 263.4 to 263.5 mV, and tt
+and ff_hot showed the same pattern with 4.2 and 3.9 mV. A probe of frames 2, 3 and 4 (0, 0
 and 100 nA of signal in the frame before) read the same memorise at h9 in each, MIN at
 242.2, 242.2 and 242.1 nA and the memory gate within 0.1 mV, so the memorise does not carry
-the error. Every signal frame loses about 5.5 mV whatever its size, because the input
-mirror is still settling from the signal step at h10 when integration starts at h12, and
-it settles faster at the larger currents.
+the error.
 
-A faster mirror loop (the 0.13 pF pole capacitor of the first cut instead of 0.17 pF) gave
-0.279 % at ss_cold and 0.202 % at tt, and still 57.7 degrees in the gate-drive loop, but the
-residual at 150 nA went to 1.60 of its limit at ff_hot and 1.05 at tt (``sim residual`` on
-the drawn core), so it was taken back. The row stays open.
+Attempt 1. A faster mirror loop (the 0.13 pF pole capacitor of the first cut instead of
+0.17 pF) gave 0.279 % at ss_cold and 0.202 % at tt, and still 57.7 degrees in the gate-drive
+loop, but the residual at 150 nA went to 1.60 of its limit at ff_hot and 1.05 at tt
+(``sim residual`` on the drawn core), so it was taken back.
+
+Attempt 2, the cause and the fix. The linearity deck at ss_cold was rerun with the
+currents of MIN, the x1 unit and both keep-alive sinks saved (commit 57167a9). The error
+sits in the frame with no signal, not in the signal frames. There MIN falls at h10 from
+the memorise level (242 nA) to the keep-alive level (39 nA), and at h12 MIN still carried
+56 nA and the x1 output 86 nA, because the mirror's gate line is slow at 40 nA. Over the
+10 us of integration x1 less the keep-alive copy averaged 1.59 nA more than its final
+value, 4.8 mV on the output. In the frames with 100 to 500 nA of signal the same average
+was within 0.1 to 0.4 nA of the final value. The keep-alive is now four units, 100 nA, so
+the mirror ends at about 140 nA in the frame with no signal and settles faster there, and
+its copy on VINT is four units too. The row is met: 0.116 % at ss_cold and 0.029 to 0.116 %
+at the five corners (``signoff sim signoff/heskim.toml linearity`` on commit ba6b0ac). The
+cost is mismatch: the residual sigma at 500 nA rose from 0.59 to 0.66 % to 0.74 to 0.80 %
+(30 samples at each of fs_cold, ff_hot, tt, ss_cold and sf_cold, ``signoff sim
+signoff/heskim.toml sigma --samples 30`` on commit ba6b0ac), because the sink and its copy
+and the x1 unit carry twice the current. A 75 nA keep-alive gave 0.188 % at ss_cold and
+0.869 % of sigma at fs_cold (30 samples, whose draws differ from the 100 nA run's because
+the netlist has fewer devices), so it gains no margin on sigma and was not taken. The noise
+row moved from 1.465 to 1.473 mV at ff_hot, and the start-up row from 5.85 to 6.50 us at
+ss_cold, where the amplifier's FLOOR node is the slowest (``signoff sim
+signoff/heskim.toml startup``); that shift was not traced further.
+
+Memory drain floating before MEM closed
+---------------------------------------
+
+With the keep-alive at 100 nA the 100 nA point of the residual row went to 1.13 of its
+limit at ff_hot and 1.03 at ss_cold once the sample pedestal below was removed. The
+residual deck at ff_hot and 100 nA, rerun with the currents of MIN, x5, the memory
+transistor and the 1:5 output saved, showed the cause. DUMP fell at h0 (change A2), so from
+h0 to h1 x5 fed the memory drain with MEM still open. x5 then carries five times MIN's
+integration current, not the memorised one, so it exceeded the held current (243 against
+175 nA at h0.2) and drove the drain towards VDD. When MEM closed at h1 the drain's charge
+kicked the hold node up by 207 mV (841 to 1049 mV) and the memory carried 886 nA. Its
+recovery used most of the 4 us window: at h9 x5 was 5.3 % below five times MIN and the
+memory 22.8 nA below x5, 4.6 nA of under-subtraction at the input. At ss_cold the kick was
+80 mV (968 to 1049 mV) and the memory 13 nA behind x5 at h9. A2's reasoning, that the
+memory still holds last frame's current at h0 and x5 equals it then, does not hold: x5
+follows MIN, which carries the keep-alive and the signal at h0.
+
+DUMP now falls at h1 with MEM, so x5 stays on the dump while the drain is open. The
+residual at 100 nA is 0.08 to 0.41 of its limit at the five corners and the 150 nA point
+0.02 to 0.61 (``signoff sim signoff/heskim.toml residual --at background=100n,150n`` on
+commit ba6b0ac). The memory bench with DUMP falling at the MEM edge reads the same held
+current as with the old timing within 0.05 %, because its x5 is an ideal source equal to
+the stored current. The sequencer's testbench expects DUMP high at h0 and no longer checks
+an order inside the h1 step, where MEM and DUMP change on one edge.
+
+Sample pedestal
+---------------
+
+At ff_hot and 150 nA the output read 12.72 mV below its reset level where the integrated
+current accounted for 8.4 mV. The rest was the sample switch: when SMP opened at h0 the hold
+node fell 4.4 mV (591.57 to 587.2 mV) while VINT was still. A minimum nfet at VINT near
+0.6 V holds about 2.6 fC of channel charge, and half of it on 300 fF is 4.4 mV; the pfet is
+off there. Half-size dummies on the hold node driven by SMPB5 and SMP5 read -5.3 mV with a
+switch of twice the width, because a dummy turned on while the switch still conducted and
+took part of its charge from VINT. With the dummies switched by two local inverters on SMP5,
+a few ns after the switch, the step is -0.003 mV. The pedestal had offset the memorise error
+at 100 nA by about 1.3 nA, which is why that point rose when it went; the DUMP change above
+removes that error at its cause.
 
 Residual across the background range
 ------------------------------------
 
-The residual row names four backgrounds, so the range between them was swept once at eight
-backgrounds on the drawn core (``signoff sim signoff/heskim.toml residual --corner
-tt,ss_cold --at background=100n,150n,200n,300n,400n,500n,700n,1u``, commit 21006ed with
-the start-up bench split). The table gives frame 2's residual in nA and its ratio to the
-limit. Every point is met, and frame 1 is the last invalid frame at each.
+The residual row names four backgrounds, so the range between them was swept at eight
+backgrounds on the drawn core. The first sweep (commit 21006ed) found 150 nA the worst
+point, missed at ff_hot (1.54 of the limit) and fs_cold (1.27), with 0.94 at tt, from an
+over-subtraction of 2 to 5 nA, and the project holds that point in a row of its own. Two
+attempts did not close it: a 25 nA trickle gave 1.12 at ff_hot but 1.13 at ss_cold and
+100 nA, and the faster mirror loop of the nonlinearity note gave 1.60. A probe of the
+150 nA frame at ff_hot split the over-subtraction into the x5 ratio (+0.7 nA, x5 1.1 %
+above five times MIN with its drain near 0.9 V), the memory's hold step (+1.3 nA: 1.1 mV
+of switch charge at MEM opening and 1.0 mV coupled from the drain when SUB closes), the 1:5
+ratio (+0.4 nA), the trickle's share (-0.5 nA) and the sample pedestal (-4.4 mV on the
+output, about 1.3 nA in the row's units). The third attempt removed the pedestal and the
+floating drain, and the sweep was run again (``signoff sim signoff/heskim.toml residual
+--corner tt,ss_cold,ff_hot --at background=100n,150n,200n,300n,400n,500n,700n,1u`` on
+commit ba6b0ac). The table gives frame 2's residual in nA and its ratio to the limit. Every
+point is met, frame 1 is the last invalid frame at each, and the worst point is still
+150 nA, 0.61 at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -257,60 +326,76 @@ limit. Every point is met, and frame 1 is the last invalid frame at each.
      - tt (ratio)
      - ss_cold (nA)
      - ss_cold (ratio)
+     - ff_hot (nA)
+     - ff_hot (ratio)
+
    * - 100 nA
-     - +0.95
-     - 0.32
-     - +2.56
-     - 0.85
-   * - 150 nA
-     - -2.81
-     - 0.94
-     - -0.39
-     - 0.13
-   * - 200 nA
-     - -2.70
-     - 0.68
-     - -0.70
-     - 0.17
-   * - 300 nA
-     - -2.31
-     - 0.39
-     - -0.54
-     - 0.09
-   * - 400 nA
-     - -2.36
-     - 0.30
-     - -0.57
-     - 0.07
-   * - 500 nA
-     - -2.52
+     - +0.75
      - 0.25
-     - -0.69
-     - 0.07
+     - +1.22
+     - 0.41
+     - +0.77
+     - 0.26
+
+   * - 150 nA
+     - -1.14
+     - 0.38
+     - -0.05
+     - 0.02
+     - -1.83
+     - 0.61
+
+   * - 200 nA
+     - -1.47
+     - 0.37
+     - -0.44
+     - 0.11
+     - -1.83
+     - 0.46
+
+   * - 300 nA
+     - -1.71
+     - 0.28
+     - -0.73
+     - 0.12
+     - -1.87
+     - 0.31
+
+   * - 400 nA
+     - -2.00
+     - 0.25
+     - -0.98
+     - 0.12
+     - -2.15
+     - 0.27
+
+   * - 500 nA
+     - -2.28
+     - 0.23
+     - -1.22
+     - 0.12
+     - -2.44
+     - 0.24
+
    * - 700 nA
+     - -2.79
+     - 0.20
+     - -1.69
+     - 0.12
      - -2.90
      - 0.21
-     - -1.02
-     - 0.07
+
    * - 1 uA
-     - -3.44
+     - -3.43
      - 0.17
-     - -1.50
-     - 0.07
+     - -2.27
+     - 0.11
+     - -3.55
+     - 0.18
 
-At tt a nearly constant over-subtraction of 2.3 to 3.4 nA sets the figure from 150 nA up,
-and 150 nA is the worst point (0.94). At 150 nA the fast corners miss the row: 1.54 of the
-limit (-4.63 nA) at ff_hot and 1.27 (-3.82 nA) at fs_cold, with 0.83 at sf_cold (``signoff
-sim signoff/heskim.toml residual --corner ff_hot,fs_cold,sf_cold --at background=150n`` on
-commit ee336a7). The four backgrounds that the residual row names do not include 150 nA,
-so a row of the project's own now holds it at every corner.
-
-Two attempts were made. With the 25 nA trickle back, ff_hot at 150 nA read -3.37 nA (1.12)
-and tt -1.68 nA, against -4.63 and -2.81 nA with 50 nA, so about 2.3 % of the trickle is not
-returned; but the 25 nA trickle leaves ss_cold at 100 nA at 1.13. The same 25 nA run on the
-schematic core read -2.2 nA at ff_hot, so about 1.2 nA comes with the extracted core. The
-faster mirror loop of the nonlinearity note made 150 nA worse (1.60 at ff_hot). The cause
-of the remaining offset has not been traced, and the row stays open.
+The over-subtraction that is left grows from about 1 nA at 150 nA to 3.5 nA at 1 uA, the
+x5 ratio, the memory's hold step and the 1:5 ratio together, about 0.3 % of the current
+that the memory stores.
 
 Corner crossings
 ----------------

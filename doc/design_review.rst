@@ -154,11 +154,13 @@ Each change was checked against the case that motivated it and the cases it coul
      - Change
      - Case checked, and result
    * - A1
-     - Keep-alive copy: two NMOS units with cascodes, switched by KA, sink from VINT.
+     - Keep-alive copy: two NMOS units with cascodes, switched by KA, sink from VINT
+       (four units for both since N17).
      - Copy and sink must match, and VINT must stay linear down to VREF. The copy draws
        49.85 nA against 49.85 nA at tt; its mismatch enters the sigma row, which is met.
    * - A2
-     - DUMP falls at h0 instead of h1, and SUB, KA and DUMP change on the h10 edge.
+     - DUMP falls at h0 instead of h1, and SUB, KA and DUMP change on the h10 edge
+       (revised by N15: DUMP falls at h1 again, with MEM).
      - At h0 the memory still holds last frame's current, which equals x5 then, so the
        memory drain does not move while MEM is open. SUB and DUMP arrive through matched
        shifters, under 1 ns apart. The sequencer uses one edge for each event, so no order
@@ -308,3 +310,49 @@ extracted and every frame bench starting from a zero state.
      - A run is void when the calibrated gain is more than 5 % off the gain from the
        capacitors and the follower, or when frames 2 and 3 differ by more than the limit.
      - Gain error -1.3 to +1.0 % in the residual runs of ``run 21006ed``; no run void.
+
+Findings of the third round
+---------------------------
+
+Waveform probes of the two rows still missed after the second cut found the faults below.
+``run ba6b0ac`` is ``signoff sim signoff/heskim.toml BENCH`` at the five corners on that
+commit, with the core extracted. N14 is kept for the sequencer's TEST parity, which comes
+with the sequencer's full testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - N15
+     - DUMP fell at h0 (A2) while MEM closed at h1, so x5, which follows MIN and not the
+       held current, fed the open memory drain for 0.5 us and drove it towards VDD. MEM
+       closing kicked the hold node up by 80 mV (ss_cold) to 207 mV (ff_hot) at 100 nA, and
+       the memory was still 13 to 23 nA behind x5 at h9.
+     - high
+     - DUMP falls at h1 with MEM. A2 is revised: DUMP still rises at h10 with SUB and KA.
+     - Residual at 100 nA: 0.08 to 0.41 of the limit, 150 nA 0.02 to 0.61, against 1.03
+       and 1.13 at ss_cold and ff_hot with DUMP at h0 (``run ba6b0ac``). Sequencer
+       testbench: no failure, no unknown output.
+   * - N16
+     - The sample switch left a 4.4 mV pedestal on the 300 fF hold node at ff_hot, which
+       reads as 1.3 nA of residual. Dummies driven with the switch took part of their charge
+       from VINT (-5.3 mV).
+     - medium
+     - Switch at twice the minimum width with half-size dummies, switched from two local
+       inverters a few ns after the switch.
+     - Hold step -0.003 mV at ff_hot, 150 nA (deck rerun). Residual sweep at eight
+       backgrounds at tt, ss_cold and ff_hot: every point met, worst 0.61 (design notes).
+   * - N17
+     - With no signal the mirror falls from the memorise level to the keep-alive level at
+       h10 and is still 47 nA high at h12 at ss_cold (x1 at 86 nA against 39 nA), so that
+       frame reads 4.8 mV high and the nonlinearity row was missed (0.339 %).
+     - high
+     - Keep-alive and its copy at four units, 100 nA.
+     - Nonlinearity row 0.029 to 0.116 %; residual sigma 0.74 to 0.80 % at 30 samples a
+       corner, up from 0.59 to 0.66 %; noise 1.473 mV at ff_hot (``run ba6b0ac``).
+

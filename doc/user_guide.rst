@@ -57,10 +57,10 @@ shifters.
    * - Step
      - Event
    * - h0
-     - SMP opens (the sample is taken), SUB and KA open, DUMP falls so x5 reaches the memory
-       while the memory still holds last frame's current; TSEL takes TEST
+     - SMP opens (the sample is taken), SUB and KA open; TSEL takes TEST
    * - h1
-     - RST and MEM close: Cint is reset and the memory is diode-connected on x5
+     - DUMP falls and MEM closes, so the memory is diode-connected on x5 (x5 stays on the dump
+       until then, so the memory drain never floats); RST closes and Cint is reset
    * - h9
      - MEM opens after 4.0 us: the memory holds five times the remaining background less the
        50 nA trickle
@@ -96,7 +96,7 @@ simulates their extracted netlists.
        sinks, 2 pF compensation with a 150 kOhm zero resistor, and a follower that holds NG
        where a copy of MIN on VREF would carry about 4 nA
    * - cmi_input
-     - MIN, the switched 50 nA keep-alive sink, Sdet, the test path through 0.5 MOhm and the
+     - MIN, the switched 100 nA keep-alive sink, Sdet, the test path through 0.5 MOhm and the
        1 MOhm TEST shunt
    * - cmi_mirror
      - seven 30 um2 PMOS units with cascodes (diode side, x1, five for x5); the unit gates are
@@ -110,8 +110,8 @@ simulates their extracted netlists.
    * - mirror_1to5
      - five PMOS diode units, one output unit on XIN, 50 nA cascoded trickle
    * - integrator
-     - 3 pF MIM, reset switch, CMOS sample switch onto 300 fF, PMOS follower in its own well,
-       keep-alive copy on VINT
+     - 3 pF MIM, reset switch, CMOS sample switch onto 300 fF with half-size dummies that two
+       local inverters switch after it, PMOS follower in its own well, keep-alive copy on VINT
    * - level_shifter
      - 1.8 V to 5 V cross-coupled shifter with buffered true and complement outputs
 
@@ -156,7 +156,7 @@ Testbenches
      - input loop opened at the amplifier's XIN input, detector and TEST connections
    * - mirror_loop
      - phase_margin_deg
-     - cmi_mirror gate-drive loop opened at SENSE, at 20 nA and at 1.55 uA
+     - cmi_mirror gate-drive loop opened at SENSE, at 20 nA and at 1.6 uA
    * - noise
      - output_mv and its terms
      - .noise at the memorise and integrate operating points; measure/noise.py integrates
