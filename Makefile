@@ -50,7 +50,7 @@ crossings:
 	  echo "== loop at $$corner"; \
 	  $(SIGNOFF) sim $(CROSSINGS) loop --corner $$corner --at iin=20n,1.5u --out build/crossings/loop.$$corner || status=1; \
 	  echo "== mirror_loop at $$corner"; \
-	  $(SIGNOFF) sim $(CROSSINGS) mirror_loop --corner $$corner --at mirror_current=20n,1.55u --out build/crossings/mirror_loop.$$corner || status=1; \
+	  $(SIGNOFF) sim $(CROSSINGS) mirror_loop --corner $$corner --at mirror_current=20n,1.6u --out build/crossings/mirror_loop.$$corner || status=1; \
 	  echo "== memory at $$corner"; \
 	  $(SIGNOFF) sim $(CROSSINGS) memory --corner $$corner --at stored=150n,2.5u --out build/crossings/memory.$$corner || status=1; \
 	done; exit $$status
