@@ -7,7 +7,7 @@ CONFIG := signoff/heskim.toml
 CORE := signoff/heskim_core.toml
 VVP := build/rtl/sequencer.vvp
 
-.PHONY: all sequencer sequencer-bench layout layout-picture frame crossings pytest test lock clean
+.PHONY: all sequencer sequencer-bench layout layout-picture frame crossings datasheet-data datasheet-plots pytest test lock clean
 
 all: sequencer
 
@@ -54,6 +54,19 @@ crossings:
 	  echo "== memory at $$corner"; \
 	  $(SIGNOFF) sim $(CROSSINGS) memory --corner $$corner --at stored=150n,2.5u --out build/crossings/memory.$$corner || status=1; \
 	done; exit $$status
+
+# Run the benches behind the datasheet's curves, outside CI
+DATASHEET := build/datasheet
+DATASHEET_BACKGROUNDS := 100n,150n,200n,300n,400n,500n,700n,1u
+
+datasheet-data: sequencer layout
+	$(SIGNOFF) sim $(CONFIG) residual --at background=$(DATASHEET_BACKGROUNDS) --out $(DATASHEET)/residual
+	$(SIGNOFF) sim $(CONFIG) linearity --out $(DATASHEET)/linearity
+	$(SIGNOFF) sim $(CONFIG) noise --out $(DATASHEET)/noise
+
+# Plot the datasheet's curves from those runs
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(DATASHEET) doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

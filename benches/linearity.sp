@@ -47,8 +47,12 @@ while index < 6
   let index = index + 1
 end
 let swing_0na_mv = 1000 * swings[0]
+let swing_100na_mv = 1000 * swings[1]
+let swing_200na_mv = 1000 * swings[2]
+let swing_300na_mv = 1000 * swings[3]
+let swing_400na_mv = 1000 * swings[4]
 let swing_500na_mv = 1000 * swings[5]
-print swing_0na_mv swing_500na_mv
+print swing_0na_mv swing_100na_mv swing_200na_mv swing_300na_mv swing_400na_mv swing_500na_mv
 
 * deviation from the end-point line, as a share of full scale
 let full_scale = swings[5] - swings[0]
