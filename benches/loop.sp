@@ -6,14 +6,15 @@ vddd VDDD 0 {vddd}
 vref_source REFS 0 0.6
 rref_source REFS VREF 1k
 
-* detector on DET, tester input with its cable on TESTIN
+* detector on DET; tester on TESTIN, a voltage through 50 ohm and 50 pF of cable
 rdetector DET DRET 1meg
 vdetector_return DRET 0 0.6
 cdetector DET 0 1p
-ctester TESTIN 0 10p
+vtester TESTERS 0 dc 0.6
+rtester TESTERS TESTIN 50
+ctester TESTIN 0 50p
 .param iin=20n
 idetector DET 0 dc {iin}
-itester TESTIN 0 dc 0
 vcurrent_value IINV 0 {iin}
 
 * phase drivers: enabled, keep-alive on, test select from vl_tsel
@@ -59,12 +60,12 @@ meas ac gain_dc_db find magnitude_db at=100
 let phase_margin_deg = 180 + phase_at_unity
 print unity_hz gain_dc_db phase_margin_deg
 
-* test connection: detector open, tester current through TESTIN
+* test connection: detector open, the tester's level set for the same current through the nominal 0.5 MOhm
 op
-let tester_current = v(iinv)
+let tester_level = 0.6 - 500k * v(iinv)
 let vddd_level = v(vddd)
 alter idetector dc = 0
-alter itester dc = tester_current
+alter vtester dc = tester_level
 alter vl_tsel dc = $&vddd_level
 ac dec 40 100 100meg
 let loop_gain = -v(xin) / v(xf)
