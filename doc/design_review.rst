@@ -32,9 +32,10 @@ Findings of the first review
      - TEST removes the detector shunt that damps the loop.
      - high
      - 1 MOhm res_high_po from XIN to VREF in TEST, TESTIN through 0.5 MOhm.
-     - Loop bench prints the margin for the TEST connection with 10 pF on TESTIN.
-       ``sim loop`` at all five corners: TEST connection 82 to 93 degrees at 20 nA and
-       1.5 uA, detector connection 63 to 86 degrees.
+     - Loop bench prints the margin for the TEST connection with the tester's voltage
+       source, 50 ohm and 50 pF on TESTIN (C3). ``sim loop`` at all five corners on
+       commit 58b53b3: TEST connection 103.5 to 126.6 degrees at 20 nA and 1.5 uA,
+       detector connection 82.4 to 123.4 degrees.
    * - R3
      - MEM opening and x5 steering share one step.
      - high
@@ -132,14 +133,30 @@ Findings of the second review
    * - C3
      - TESTIN cannot deliver a step through 0.5 MOhm with a real tester cable.
      - medium
-     - None yet. The TEST connection is built as planned, and no TEST frame bench exists.
-     - Listed in the open items (``test_mode_bench``).
+     - TESTIN is a voltage input. The tester drives it from a low-impedance source, which
+       charges the cable in nanoseconds, and the on-chip 0.5 MOhm sets the current into
+       XIN. The tester reads the DC current that it draws at each level, so the resistor's
+       spread drops out of the gain and the skim. No cell changes.
+     - TEST bench with 50 ohm and 50 pF on TESTIN, ``sim test_mode`` at each of the five
+       corners on commit 58b53b3. The gain from a 200 nA step is 1.1 to 1.6 % under the
+       gain from the capacitors, as in the residual bench. The memory error read from OUT
+       is 0.82 to 1.23 nA above the one probed at XIN (MIN less the keep-alive sink), at
+       most 0.46 of its row. A scratch probe of VINT at tt puts most of that difference
+       in x1, which is still falling from the memorise level in the first 0.5 us after
+       h12.
    * - C4
      - TEST readings do not show the skim, so no coarse-skim setting can be derived.
      - medium
      - The sequencer holds SUB open through every second TEST frame, so OUT shows the
        forced current less the skim (change A6).
-     - Sequencer testbench checks the alternate frames. The tester routine is not built.
+     - Sequencer testbench checks the alternate frames, and the TEST bench voids its run
+       when SUB is not open through exactly the odd frames. tester/readings.py finds the
+       skim setting from SUB-open frames at two settings (tests/test_tester_readings.py).
+       These frames read all the current taken ahead of the memory, mostly the skim and
+       the 1:5 trickle's share at XIN. In ``sim test_mode`` at the five corners on
+       commit 58b53b3 the routine reads 7.9 to 12.5 nA more than the skim alone, so its
+       setting for half the background leaves the skim that much under half (16 to 28 mV
+       of VSKIM against the replica).
 
 Changes made to the plan
 ------------------------
