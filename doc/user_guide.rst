@@ -36,7 +36,8 @@ Pins
      - coarse skim voltage, a PMOS gate voltage referred to VDD
    * - TESTIN
      - analog in
-     - tester current input, connected in place of DET in TEST mode
+     - tester voltage input; in TEST mode it drives XIN through an on-chip 0.5 MOhm in place
+       of DET
    * - CLK, EN, TEST
      - logic in
      - 1 MHz clock; enable (low resets the sequencer and powers the bias down); test mode
@@ -167,6 +168,10 @@ Testbenches
    * - startup
      - settle_us
      - every self-biased node after EN from a zero state, the worst of them
+   * - test_mode
+     - error_difference_ratio, and the tester readings
+     - six TEST frames with TESTIN driven as a voltage through 50 pF of cable; the memory error
+       read from OUT by tester/readings.py against the one probed at XIN
    * - sequencer
      - failures, unknown_outputs
      - the Icarus testbench of the sequencer
@@ -200,6 +205,104 @@ the memorise operating point, and adds kT/C of the reset, sample and memory capa
 You run the corner crossings (slow and cold at 4.5 V, fast and hot at 4.5 V, and the
 passives at the other extreme of each) with ``make crossings``. They use their own
 configuration, benches/crossings.toml, and are not part of CI.
+
+TEST mode
+---------
+
+A production tester measures each channel's memory error and its coarse-skim setting in TEST
+mode. With TEST high at a frame start, Sdet opens and TESTIN drives XIN through an on-chip
+0.5 MOhm, with a 1 MOhm to VREF in place of the detector shunt. TESTIN must be driven as a
+voltage from a low-impedance source, because a current forced through 0.5 MOhm and the
+cable's capacitance (50 pF) settles in tens of microseconds. The level V = 0.6 V - I x
+0.5 MOhm sets the forced current (0.35 V for 500 nA), and the tester reads the current it
+draws at each level, so the resistor's spread drops out. Every second TEST frame keeps SUB
+open, so OUT then shows the forced current less everything removed ahead of the memory.
+
+Set TEST high before EN rises and count frames from the first frame after EN. In each frame
+that you read, take OUT at the reset level (between h11 and h12) and again after the
+sample (between 2 us after the next h0 and the next h11); the difference is out_mv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Kind
+     - TESTIN
+     - VDD - VSKIM
+     - Reading
+   * - 0, 1
+     - normal, sub_open
+     - background
+     - setting a
+     - not read
+   * - 2
+     - normal
+     - background
+     - a
+     - memory error
+   * - 3
+     - sub_open
+     - background
+     - a
+     - removal at a
+   * - 4
+     - normal
+     - step level from h10 to between the next h0 and h1
+     - a
+     - gain
+   * - 5
+     - sub_open
+     - background
+     - a, then b from h10 (back to a before the next h1)
+     - removal at b
+
+Frames 2 to 5 can be repeated and averaged, and more SUB-open settings can be added. Write
+the readings to one CSV file and run ``python3 tester/readings.py FILE --background NA``. It
+prints the memory error in nA and the VDD - VSKIM that removes half of the given background
+ahead of the memory. That removal is the skim plus the 1:5 mirror's trickle share on XIN
+(7.9 to 12.5 nA in the test_mode runs), so the skim itself is set that much under half. The
+routine refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading with
+an error and returns nothing.
+
+Lines that start with # and blank lines are skipped. The header must hold exactly these six
+columns, in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Content
+     - Accepted
+   * - frame
+     -
+     - frame number from the first frame after EN rises
+     - whole number, 2 or more, rising, no repeats
+   * - kind
+     -
+     - normal or sub_open
+     - must follow the parity (even frames are normal)
+   * - vskim_v
+     - V
+     - VDD - VSKIM from h10 to the sample
+     - 0 to 5.5, the same within 1 mV in every normal frame
+   * - background_na
+     - nA
+     - DC current drawn from TESTIN at the background level
+     - 50 to 1500, every row within 1 % of the first
+   * - step_na
+     - nA
+     - change in that current at the level applied from h10, 0 for no step
+     - -1000 to 1000, 0 or at least 20 in size, 0 in sub_open frames
+   * - out_mv
+     - mV
+     - OUT after the sample less OUT at the reset level
+     - -500 to 2000
+
+The file must also hold a normal frame without a step and one with a step, and SUB-open
+frames at two or more settings. The gain must lie between 2.0 and 4.0 mV/nA, the removal
+must be positive and rise with vskim_v, and half the given background must lie inside the
+range of removals read.
 
 Layout
 ------
