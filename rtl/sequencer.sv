@@ -60,10 +60,12 @@ module sequencer (
             smp_rise <= 1'b1;
         end else begin
             case (count_next)
+                // A frame without TEST clears the parity, so every run of TEST
+                // frames starts with a memory-error frame.
                 4'd0: begin
                     tsel     <= test;
                     sub_skip <= test & parity;
-                    parity   <= parity ^ test;
+                    parity   <= test & ~parity;
                     sub      <= 1'b0;
                     ka       <= 1'b0;
                     dump_rise <= 1'b0;

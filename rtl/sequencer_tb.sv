@@ -136,8 +136,8 @@ module sequencer_tb;
     task automatic close_window();
         for (int index = 0; index < 8; index++) begin
             if (changes[index] > 1)
-                fail($sformatf("%s changed %0d times on one event",
-                               output_name(index), changes[index]));
+                fail($sformatf("%s changed %0d times on the event at %0d ns",
+                               output_name(index), changes[index], event_time));
             changes[index] = 0;
         end
     endtask
