@@ -7,7 +7,7 @@ CONFIG := signoff/heskim.toml
 CORE := signoff/heskim_core.toml
 VVP := build/rtl/sequencer.vvp
 
-.PHONY: all sequencer sequencer-bench layout layout-picture frame crossings pytest test lock clean
+.PHONY: all sequencer sequencer-bench flow layout layout-picture frame crossings pytest test lock clean
 
 all: sequencer
 
@@ -23,6 +23,10 @@ sequencer-bench: rtl/sequencer.sv rtl/sequencer_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/sequencer_tb.vvp rtl/sequencer_tb.sv rtl/sequencer.sv
 	vvp -n build/rtl/sequencer_tb.vvp
+
+# Put the sequencer through the OpenROAD flow into build/flow
+flow:
+	flow/run.sh
 
 # Draw the core cells into build/gds
 layout:

@@ -314,10 +314,9 @@ extracted and every frame bench starting from a zero state.
 Findings of the third round
 ---------------------------
 
-Waveform probes of the two rows still missed after the second cut found the faults below.
-``run ba6b0ac`` is ``signoff sim signoff/heskim.toml BENCH`` at the five corners on that
-commit, with the core extracted. N14 is kept for the sequencer's TEST parity, which comes
-with the sequencer's full testbench.
+The sequencer's full testbench found N14, and waveform probes of the two rows still missed
+after the second cut found N15 to N17. ``run ba6b0ac`` is ``signoff sim
+signoff/heskim.toml BENCH`` at the five corners on that commit, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +327,21 @@ with the sequencer's full testbench.
      - Severity
      - Fix
      - Covered by, and what it showed
+   * - N14
+     - The TEST parity was cleared only by EN low. After three TEST frames, a normal frame
+       and TEST again, the first TEST frame held SUB open, so OUT showed the forced current
+       less the skim (about 1.5 V) where the tester expects the memory error (a few mV).
+       The short testbench copied the sequencer's rule and ran one even TEST pair, so it
+       could not see this.
+     - high
+     - A frame without TEST clears the parity, so every run of TEST frames, after enable
+       or after a normal frame, starts with a memory-error frame.
+     - Sequencer testbench, rewritten around a model of the frame table in which the first
+       TEST frame after enable or after any normal frame is a memory-error frame. Before
+       the fix (``make -s sequencer-bench`` on commit d9d397a): 308 failures, all of them
+       SUB from h10 to h31 in 14 TEST frames of the re-entry and mid-frame cases. After it:
+       no failure, no unknown output. ``sim frame tt`` after the fix: error_pct 0.96 % at
+       worst, against 10 %.
    * - N15
      - DUMP fell at h0 (A2) while MEM closed at h1, so x5, which follows MIN and not the
        held current, fed the open memory drain for 0.5 us and drove it towards VDD. MEM
