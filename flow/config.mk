@@ -10,8 +10,9 @@ export SDC_FILE = $(FLOW_DIR)/sequencer.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Timing corners
-# The slow view (1.60 V, 100 C) lies below the 1.62 V and 70 C ends of VDDD and
-# temperature. The fast view stops at 1.95 V, 30 mV short of VDDD's top.
+# The sequencer runs from 1.62 to 1.98 V at 0 to 70 C. The slow view is at 1.60 V
+# and 100 C, and the fast view at 1.95 V and -40 C, because the kit has no fast
+# view at 1.98 V.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
