@@ -74,8 +74,9 @@ shifters.
 
 The signal is memorised in no frame, because it arrives after MEM opens. After enable, or
 after a step in background, read no frame before the third. In TEST mode Sdet opens and the
-tester input closes from the next frame start, and every second TEST frame keeps SUB open,
-so OUT then shows the forced current less the skim.
+tester input closes from the next frame start. The first TEST frame after enable or after a
+normal frame is a memory-error frame, and every second TEST frame after it keeps SUB open, so
+OUT then shows the forced current less the skim.
 
 Cells
 -----
@@ -118,6 +119,33 @@ simulates their extracted netlists.
 
 The sequencer is rtl/sequencer.sv. In the benches it runs in Icarus through ngspice's
 d_cosim, behind bridges at the VDDD levels, and every 5 V edge comes from a level_shifter.
+
+Sequencer
+---------
+
+The sequencer's testbench (``make -s sequencer-bench``) checks every output 250 ns after
+each clock edge against a reference model built from the frame table. While EN is low, the
+model holds the idle state: RST closed, DUMP high and every other switch open. EN_OUT rises
+on the second rising edge after EN, and frame 0 starts on the third. The bench runs a reset
+with EN low and no clock edge, plain frames and four TEST frames, TEST left after three
+frames and after two and entered again, 40 frames with TEST changed at random steps from a
+fixed seed, EN dropped at each of the 32 steps of a plain frame and of a TEST frame, EN
+dropped before frame 0, and an enable straight into TEST. A run also fails when an output
+changes between clock edges or more than once on one edge, when MEM and DUMP are high
+together, or when SUB closes or DUMP rises before MEM has opened on an earlier edge. It
+prints failures and unknown_outputs.
+
+You put the sequencer through the kit's stock OpenROAD-flow-scripts flow with ``make flow``,
+which works in build/flow. It runs on sky130hd at 30 % core utilisation with CORNERS = slow
+fast (ss_100C_1v60 and ff_n40C_1v95; the kit has no fast library at 1.98 V). The
+constraints are a 1 us clock with 0.2 ns setup and 0.05 ns hold uncertainty, 5 % early and
+late derates on cells and nets, 200 ns port budgets and a 0.1 ns hold margin. EN is
+asynchronous, so its path is bounded to half a period with no hold check. After the flow,
+the script times the routed block with its extracted parasitics at each corner in turn and
+counts routing violations, unrouted nets and antenna violations. The block has 18 flip-flops
+in 120 instances on a 53 um square die. In ``signoff sim signoff/heskim.toml flow`` on
+commit e9dc522 it had no violation, a setup slack of 297.0 ns (slow) and 298.9 ns (fast),
+and a hold slack of 0.62 ns and 0.16 ns.
 
 Testbenches
 -----------
