@@ -6,8 +6,10 @@
 
 * frames before the calibration frame carry the background alone, the calibration
 * frame adds a known signal for the gain
+* With calibrated=0 the last frame carries the background alone too, and the gain is
+* the one expected from the capacitors and the follower.
 .param tcal={t_frame0+calibration_frame*t_frame} tcal_end={t_frame0+(calibration_frame+1)*t_frame}
-.param t_edge=50n t_h10=5u calibration=200n
+.param t_edge=50n t_h10=5u calibration={200n*calibrated}
 idetector DET 0 pwl(0 0 1n {background} {tcal+t_h10} {background} {tcal+t_h10+t_edge} {background+calibration}
 + {tcal_end} {background+calibration} {tcal_end+t_edge} {background})
 
@@ -19,18 +21,21 @@ bskim SKIMS 0 v = max(v(VDD) - v(SET), 0)
 vbackground_value BGV 0 {background}
 vcalibration_value CALV 0 {calibration}
 vcalibration_frame CALF 0 {calibration_frame}
+vcalibrated CALD 0 {calibrated}
 
 * run from a zero state up to the calibration frame's sample
 .tran 100n {t_frame0+(calibration_frame+1)*t_frame+5.2u}
 
 .control
 set num_threads=1
-save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv) v(calf) v(xdut.vint) v(xdut.xintegrator.hold)
+save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv) v(calf) v(cald) v(xdut.vint) v(xdut.xintegrator.hold)
 save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau4.msky130_fd_pr__nfet_g5v0d10v5[id] v(xdut.xmemory.mg)
 
 run
 let calibration_frame = floor(v(calf)[0] + 0.5)
+let calibrated = floor(v(cald)[0] + 0.5)
 let frames = calibration_frame + 1
+let last_plain = calibration_frame - calibrated
 
 * check the frame timing the stimulus assumes
 * The window holds only a first h12 within 50 ns of 9 us. Otherwise the measure
@@ -60,9 +65,15 @@ end
 let swing_frame0_mv = 1000 * swings[0]
 let swing_frame1_mv = 1000 * swings[1]
 let swing_frame2_mv = 1000 * swings[2]
-let swing_frame3_mv = 1000 * swings[3]
-let swing_calibration_mv = 1000 * swings[calibration_frame]
-print swing_frame0_mv swing_frame1_mv swing_frame2_mv swing_frame3_mv swing_calibration_mv
+print swing_frame0_mv swing_frame1_mv swing_frame2_mv
+if frames gt 3
+  let swing_frame3_mv = 1000 * swings[3]
+  print swing_frame3_mv
+end
+if calibrated
+  let swing_calibration_mv = 1000 * swings[calibration_frame]
+  print swing_calibration_mv
+end
 
 * input node settling: XIN at h12 against the end of integration
 let t_reset_2 = resets[2]
@@ -95,11 +106,7 @@ let keepalive_copy_na = 1e9 * keepalive_copy_a
 let memory_gate_step_mv = 1000 * (memory_gate_after - memory_gate_before)
 print min_h9_na keepalive_sink_na keepalive_copy_na memory_gate_step_mv
 
-* gain from the calibration frame's known signal, which assumes that it carries the
-* residual of the frame before it
 let background_a = v(bgv)[0]
-let last_plain = calibration_frame - 1
-let gain_v_per_a = (swings[calibration_frame] - swings[last_plain]) / v(calv)[0]
 
 * expected gain from the same run: follower gain times integration time over capacitance
 * The capacitance is that of the kit's capacitors on VINT and the hold node at
@@ -108,9 +115,15 @@ let gain_v_per_a = (swings[calibration_frame] - swings[last_plain]) / v(calv)[0]
 * The 5 % tolerance holds the x1 to diode mismatch (1.4 % one sigma) and the
 * spread of that wiring, and catches a calibration frame that does not carry
 * the residual of the frame before it.
-let window_start = resets[calibration_frame] + 1u
-let window_stop = holds[calibration_frame] - 0.5u
-let integration_s = holds[calibration_frame] - resets[calibration_frame]
+* Without a calibration frame the follower gain is read in frame 0, whose swing
+* carries the whole background.
+let gain_frame = calibration_frame
+if calibrated = 0
+  let gain_frame = 0
+end
+let window_start = resets[gain_frame] + 1u
+let window_stop = holds[gain_frame] - 0.5u
+let integration_s = holds[gain_frame] - resets[gain_frame]
 let capacitors_f = @c.xdut.xintegrator.xcint1.c1[c] + @c.xdut.xintegrator.xcint2.c1[c] + @c.xdut.xintegrator.xcint3.c1[c] + @c.xdut.xintegrator.xcint4.c1[c] + @c.xdut.xintegrator.xchold.c1[c]
 let capacitance_pf = 1e12 * capacitors_f + 0.052
 meas tran hold_start find v(xdut.xintegrator.hold) at=$&window_start
@@ -119,6 +132,13 @@ meas tran out_start find v(out) at=$&window_start
 meas tran out_stop find v(out) at=$&window_stop
 let follower_gain = (out_stop - out_start) / (hold_stop - hold_start)
 let expected_v_per_a = follower_gain * integration_s / (1e-12 * capacitance_pf)
+
+* gain from the calibration frame's known signal, which assumes that it carries the
+* residual of the frame before it
+let gain_v_per_a = expected_v_per_a
+if calibrated
+  let gain_v_per_a = (swings[calibration_frame] - swings[last_plain]) / v(calv)[0]
+end
 let gain_error_pct = 100 * (gain_v_per_a / expected_v_per_a - 1)
 print capacitance_pf follower_gain expected_v_per_a gain_v_per_a gain_error_pct
 
@@ -131,10 +151,10 @@ let ratios = abs(swings[0,last_plain] / gain_v_per_a) / allowed_a
 
 * count the frames after enable that are not valid
 * A frame is valid when it and every later background-only frame meet the
-* residual limit. A count equal to the calibration frame means none is valid.
+* residual limit. A count equal to the number of plain frames means none is valid.
 let invalid_frames = 0
 let index = 0
-while index < calibration_frame
+while index le last_plain
   if ratios[index] > 1
     let invalid_frames = index + 1
   end

@@ -55,7 +55,7 @@ That CI run took 20 min 28 s on 8 cores and 160 CPU-minutes (user plus system ti
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys, KLayout with its Python module, Magic and Netgen. `signoff run signoff/heskim.toml` runs every bench at the five corners and the mismatch samples, holds each figure to the specification, and plants the project's faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts ($FLOW_HOME), KLayout with its Python module, Magic and Netgen, and Python with the packages in requirements.txt. `signoff run signoff/heskim.toml` runs every bench at the five corners and the mismatch samples, holds each figure to the specification, and plants the project's faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 ## Commands
 
@@ -78,10 +78,29 @@ You run each block's shortest bench at the corner crossings, outside CI, with:
 make crossings
 ```
 
+You put the sequencer through the OpenROAD flow on sky130hd into build/flow, with:
+
+```
+make flow
+```
+
+You turn a tester's readings into a memory error and a coarse-skim setting (the user guide gives the file's columns) with:
+
+```
+python3 tester/readings.py READINGS.csv --background 500
+```
+
+You rerun the benches behind the datasheet's curves, outside CI, and plot them into doc/ with:
+
+```
+make datasheet-data
+make datasheet-plots
+```
+
 You run what CI runs (the sequencer build, the layout, the Python tests, `signoff run` whole on signoff/heskim_core.toml and signoff/heskim.toml, and the open items) with:
 
 ```
 make test
 ```
 
-The user guide (doc/user_guide.rst) describes the pins, frame, cells, testbenches and layout. The design review table (doc/design_review.rst) and the design notes (doc/design_notes.rst) record the faults found and what was done about them.
+The datasheet (doc/datasheet.rst) is written for a designer who integrates the channel. The user guide (doc/user_guide.rst) describes the pins, frame, cells, testbenches, TEST mode, sequencer and layout. The design review table (doc/design_review.rst) and the design notes (doc/design_notes.rst) record the faults found and what was done about them.
