@@ -49,11 +49,17 @@ def expand(path, root=ROOT):
         match = re.match(r'(?i)^\s*\.include\s+"?([^"\s]+)"?\s*$', line)
         if match:
             target = (path.parent / match[1]).resolve()
-            if root in target.parents:
+            if Path(root).resolve() in target.parents:
                 lines += expand(target, root)
                 continue
+        # ngspice lowers the case of a path in sim_args, so the sequencer is linked into the run folder.
         lines.append(line.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp"))
     return lines
+
+
+# Lines of an ngspice log that make its results worthless
+FAILURE = re.compile(r"(?i)^(error|fatal)\b|failed!|timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                     r"no such command|is not a valid .* line|^undefined parameter|unable to open|^too (few|many) parameters")
 
 
 def read_log(text):
@@ -62,7 +68,7 @@ def read_log(text):
     values = {}
     for line in text.splitlines():
         stripped = line.strip()
-        if re.match(r"(?i)^(error|fatal)\b", stripped) or "failed!" in stripped or "Timestep too small" in stripped:
+        if FAILURE.search(stripped):
             problems.append(stripped[:200])
             continue
         match = re.match(r"^([A-Za-z_][\w.#\[\]@]*)\s*=\s*(\S+)", stripped)
@@ -180,6 +186,7 @@ def run_blocks(runner, prefix, levels, x5_levels, mismatch, slope=True):
         [("op1", [])], {"skim": "v.x{name}.vxin#branch"}), mismatch)
 
     figures = {}
+    # read each level's figures from the four decks
     for name, (memorise, held, _) in levels.items():
         def get(values, deck, step, probe):
             return need(values, f"{step}_{name}_{probe}", f"{prefix}_{deck}")
@@ -237,25 +244,14 @@ def frames_deck(skims):
     return body
 
 
-def memory_pixels_deck(stored):
-    """Every pixel's memory on one shared bias and shared SUB and DUMP shifters."""
-    body = expand(ROOT / "benches/model_blocks.inc") + [
-        "vdd VDD 0 dc {vdd} pwl(0 0 1n {vdd})",
-        "vddd VDDD 0 dc {vddd} pwl(0 0 1n {vddd})",
-        "ven EN5 0 pwl(0 0 0.3u 0 0.301u {vdd})",
-        "venb ENB5 0 pwl(0 0 1n {vdd} 0.3u {vdd} 0.301u 0)",
-        "xbias EN5 ENB5 NB NC PB PC VDD 0 bias",
-        "vl_mem L_MEM 0 pwl(0 0 1u 0 1.001u {vddd} 9u {vddd} 9.001u 0 15u 0 15.001u {vddd} 19u {vddd} 19.001u 0)",
-        "vl_dump L_DUMP 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 9.5u 0 9.501u {vddd} 15u {vddd} 15.001u 0 19.5u 0 19.501u {vddd})",
-        "vl_sub L_SUB 0 pwl(0 0 9.5u 0 9.501u {vddd} 14.5u {vddd} 14.501u 0 19.5u 0 19.501u {vddd})",
-        "xshift_dump L_DUMP DUMP5 DUMPB5 VDDD VDD 0 level_shifter",
-        "xshift_sub L_SUB SUB5 SUBB5 VDDD VDD 0 level_shifter",
-    ]
+def memories_deck(stored):
+    """Every pixel's memory through one memorise, on one shared bias and shared SUB and DUMP shifters."""
+    body = expand(ROOT / "benches/model_memories.inc")
     for index in range(1, FPN_PIXELS + 1):
         body.append(f"xm{index} VDD VDDD L_MEM DUMP5 DUMPB5 SUB5 SUBB5 NB NC model_memory_frame stored={stored:.6g}")
     body += [".control", "set num_threads=1", "tran 100n 25.5u"]
     for index in range(1, FPN_PIXELS + 1):
-        body.append(f"meas tran m{index}_held avg i(v.xm{index}.vsubout) from=20.5u to=25.5u")
+        body.append(f"meas tran m{index}_supply avg i(v.xm{index}.vsubout) from=20.5u to=25.5u")
     body.append(".endc")
     return body
 
@@ -268,6 +264,7 @@ def channel_deck(background):
 
 def characterise(runner):
     """Run every deck at this corner and return the model's inputs and the transistor residuals."""
+    # characterise each block at the four backgrounds and at the FPN background
     levels = {}
     for background in BACKGROUNDS + (FPN_BACKGROUND,):
         tag = suffix(background)
@@ -279,24 +276,36 @@ def characterise(runner):
         name = f"p{suffix(background)}"
         blocks[background] = model.Blocks(background=background, **statics[name], **memory[name])
 
+    # run the memorise block through frames 0 to 2
     values = runner.run("frames", frames_deck({b: blocks[b].skim for b in BACKGROUNDS}))
     frames = {}
     for background in BACKGROUNDS:
         name = f"b{suffix(background)}"
         fields = ("gate_h9", "gate_open", "gate_sub", "gate_integrate", "held", "return_integrate", "x1_integrate")
         frames[background] = model.Frame(**{field: need(values, f"{name}_{field}", "frames") for field in fields})
+        if not 0.8 < frames[background].held / blocks[background].stored_reference < 1.2:
+            raise BenchError(f"frames: the memory holds {frames[background].held:.4g} A at {suffix(background)}, "
+                             f"far from the {blocks[background].stored_reference:.4g} A it should store")
 
+    # draw each pixel's own blocks, with mismatch on
     nominal = blocks[FPN_BACKGROUND]
     memorise, held = static_estimates(FPN_BACKGROUND)
     pixel_levels = {f"q{index}": (memorise, held, ("pixels", FPN_BACKGROUND / 2)) for index in range(1, FPN_PIXELS + 1)}
     statics = run_blocks(runner, "pixels", pixel_levels, {name: nominal.memory_gate for name in pixel_levels}, True, slope=False)
 
-    values = runner.run("memories", memory_pixels_deck(nominal.stored_reference), mismatch=True)
-    errors = [need(values, f"m{index}_held", "memories") - nominal.stored_reference for index in range(1, FPN_PIXELS + 1)]
+    values = runner.run("memories", memories_deck(nominal.stored_reference), mismatch=True)
+    errors = []
+    for index in range(1, FPN_PIXELS + 1):
+        # SUBOUT's source delivers the held current, so its own current is the negative of it.
+        held = -need(values, f"m{index}_supply", "memories")
+        if not 0.8 < held / nominal.stored_reference < 1.2:
+            raise BenchError(f"memories: pixel {index} holds {held:.4g} A of {nominal.stored_reference:.4g} A")
+        errors.append(held - nominal.stored_reference)
     mean_error = sum(errors) / len(errors)
     pixels = [model.Pixel(return_ratio=nominal.return_ratio, memory_offset=error - mean_error, **statics[name])
               for name, error in zip(pixel_levels, errors)]
 
+    # read frame 2 of the whole channel, gain checked by the calibration frame
     transistor = {}
     for background in BACKGROUNDS:
         deck = f"channel_{suffix(background)}"
@@ -313,6 +322,8 @@ def figures(blocks, frames, pixels, transistor, kelvin):
     out = {}
     points = []
     errors_list = []
+
+    # compare the model with the transistors at each background
     for background in BACKGROUNDS:
         tag = suffix(background)
         total, shares = model.model_residual(blocks[background], frames[background])
@@ -325,6 +336,7 @@ def figures(blocks, frames, pixels, transistor, kelvin):
             out[f"term_{name}_{tag}_na"] = value * 1e9
     out["agreement_ratio"], _ = model.worst_agreement(points)
 
+    # spread the dark current over the pixels, with the dynamic errors of their backgrounds
     darks = model.dark_currents(FPN_BACKGROUND, FPN_NONUNIFORMITY, FPN_PIXELS, FPN_SEED)
     reduction, without, with_suppression = model.fpn_reduction(
         pixels, darks, lambda dark: model.interpolate_frames(list(BACKGROUNDS), errors_list, dark))
@@ -352,6 +364,7 @@ def main(argv=None):
     except (BenchError, model.ModelInputError, ValueError) as error:
         print(f"error: model bench: {error}", file=sys.stderr)
         return 1
+    # report the CPU time of this corner, ngspice and Icarus included
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     results["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     for name, value in results.items():

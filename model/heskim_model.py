@@ -254,8 +254,8 @@ def interpolate_frames(backgrounds, errors_list, background):
 class Pixel:
     """One pixel's own draw of the static blocks at the FPN background.
 
-    memory_offset is its held-current error less the mean of all pixels, from the
-    memory block with mismatch.
+    return_ratio is the nominal slope of the 1:5 return around held_reference, and
+    memory_offset is the pixel's held-current error less the mean of all pixels.
     """
 
     skim: float
