@@ -451,3 +451,84 @@ fast and hot with the passives high. No block stopped working and no row was mis
 
 The bias bench is left out of ``make crossings`` because of its DC sweep, and the whole-frame
 benches were not run at the crossings.
+
+Residual model
+--------------
+
+The first model of the residual was built from settled blocks only, and it read the
+100 nA point about 1 nA low at tt, against an agreement limit of 0.5 nA. A probe of frame 2
+at tt and 100 nA (schematic, device currents saved) showed why. When SUB and KA open at
+h0 the 1:5 output decays from 48 to 10 nA over about 2 us, and the input loop at 40 nA
+follows slowly. x5 read 162 nA 2 us into memorise, 201 nA at h9 and 204 nA 0.5 us later,
+and the memory carried 194.8 nA at h9, 6.7 nA behind x5. The memory held 195.4 nA where
+about 201 nA was settled, which is +1.16 nA of residual. The model now takes the memory's
+gate voltages, its held current and x1 from a memorise block: the input stage, memory and
+return mirror through frames 0 to 2 on the frame timing, with the skim as an ideal current
+and VINT held at 0.6 V. The settled blocks give the ratios, the keep-alive sink and copy,
+the 1:5 return with its trickle, and the memory's gate voltage and transconductance, and
+each term of the model is the gate step or the current that it names.
+
+The block's currents are read at zero-volt sources. Under the trapezoidal rule their
+branch currents alternated by microamps from one time step to the next, so the block reads
+averages over integration and gate voltages, never a current at one instant. Gear
+integration moved the held current by 0.67 nA of 198 nA, so the block keeps the channel's
+trapezoidal rule.
+
+The 16 pixels were first one wrapper each, holding every static block on its own bias
+cell. Their operating points took 62 s of CPU, and 93 s with a shared bias, against 0.4 to
+2 s for each block alone in 16 copies. The bench now runs one deck for each block, and the
+pixels share one bias cell, whose mismatch moves a sink and its copy, or the trickle in
+memorise and in integration, together.
+
+The planted fault of the model is in the keep-alive copy on VINT. A memory transistor drawn
+short was considered first, but the memory stores its own current, so its length moves the
+gm that turns the hold step into current, not the spread between pixels. cmi_mirror units
+at a quarter of their length left x5 negative in the 40 nA operating point of the mirror
+block, and units at l=10 or at w=0.75 l=10 gave an LVS mismatch in the layout generator,
+whose gate via and drain tracks are placed for l=20. The copy units at w=0.5 l=2 keep the
+W/L of the sink units at a sixteenth of their area. With that patch applied to a scratch
+copy, the FPN reduction fell from 8.23 to 2.92 at tt and from 8.99 to 4.09 at ss_cold
+(``sim model tt,ss_cold``).
+
+The model against the transistors, ``sim model`` at the five corners on commit 37dc1bf
+with the core extracted. The agreement is the worst over 100 nA, 200 nA, 500 nA and 1 uA,
+and the CPU time is the bench's own figure cpu_s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Agreement (worst at)
+     - FPN reduction
+     - FPN with suppression (nA)
+     - CPU (s)
+   * - tt
+     - 0.563 (100 nA)
+     - 8.23
+     - 3.44
+     - 125
+   * - ss_cold
+     - 0.094 (1 uA)
+     - 8.99
+     - 3.13
+     - 126
+   * - ff_hot
+     - 0.236 (100 nA)
+     - 7.15
+     - 4.01
+     - 128
+   * - sf_cold
+     - 0.125 (500 nA)
+     - 8.45
+     - 3.35
+     - 122
+   * - fs_cold
+     - 0.213 (100 nA)
+     - 7.83
+     - 3.68
+     - 123
+
+At tt and 100 nA the model reads 0.47 nA and the channel 0.75 nA. The largest terms
+there are the memorise settling (+2.08 nA), the switch charge at h9 (-0.81 nA), the drain
+coupling at h10 (-0.37 nA) and the input loop's settling after h12 (-0.33 nA). At 1 uA the
+switch charge (-2.52 nA) and the input settling (-0.91 nA) lead.
