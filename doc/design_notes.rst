@@ -528,6 +528,13 @@ and the CPU time is the bench's own figure cpu_s.
      - 3.68
      - 123
 
+The FPN without suppression is the spread of the channel's own output with the skim and
+the memory off, x1 times the dark current and the keep-alive less the copy, 28.2 to 28.8 nA
+at the five corners. It is larger than the 24 nA of the dark current alone, because x1's
+mismatch against the diode side (1.9 % one sigma at tt) acts on the whole 400 nA. Against
+24 nA the reduction would be 6.97, 7.66, 5.99, 7.17 and 6.53 at tt, ss_cold, ff_hot,
+sf_cold and fs_cold, so at ff_hot the row rests on that choice.
+
 At tt and 100 nA the model reads 0.47 nA and the channel 0.75 nA. The largest terms
 there are the memorise settling (+2.08 nA), the switch charge at h9 (-0.81 nA), the drain
 coupling at h10 (-0.37 nA) and the input loop's settling after h12 (-0.33 nA). At 1 uA the
