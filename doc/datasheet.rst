@@ -38,7 +38,8 @@ Pins
      - coarse skim voltage, a PMOS gate voltage referred to VDD
    * - TESTIN
      - analog in
-     - TEST_INPUT_DESCRIPTION
+     - tester voltage input; in TEST mode it drives XIN through an on-chip 0.5 MOhm in place
+       of DET
    * - CLK, EN, TEST
      - logic in
      - 1 MHz clock; enable (low resets the sequencer and powers the bias down); TEST mode,
@@ -70,8 +71,9 @@ A frame is 16 clocks (16 us). Steps are half clocks, h0 being the rising edge of
    * - h12
      - RST opens: 10 us of integration until the next h0
 
-The background is memorised in every frame, so the signal must arrive after h9. A signal
-that is present while the memory samples is subtracted as background. After EN rises, or
+The channel memorises its input in every frame from h1 to h9, so only current that arrives
+from h10 to the next h0 is read as signal. A signal that is present while the memory samples
+is subtracted as background. After EN rises, or
 after a step in background, frame 1 is not valid. Read no frame before the third to keep a
 margin of one frame; the frames after a background step are counted the same way.
 
@@ -128,16 +130,92 @@ input device starves while memorising.
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_INTRODUCTION
+Min and max are taken over the five corners, and Typ is tt. The corners are tt (5.0 V,
+27 C), ss_cold (slow, 4.5 V, 0 C, resistors and capacitors high), ff_hot (fast, 5.5 V,
+70 C, passives low), sf_cold (fast NMOS, slow PMOS, 4.5 V, 0 C) and fs_cold (slow NMOS, fast
+PMOS, 5.5 V, 0 C). Every figure comes from ``signoff run signoff/heskim.toml`` in CI_RUN.
+Every transistor figure was simulated with the drawn core (cmi_mirror, memory and
+mirror_1to5) on its extracted netlist and the other cells as schematics with estimated wire
+loads. Basis names what the specification judges each row on: the extracted core, the
+schematic, or the model. The residual rows are given over their limit, the larger of 2 % of
+the background and 3 nA, so 1.0 is the limit. Power is held at tt only. At the other corners
+the power bench gave 48.5 to 106.6 uW (user guide).
 
 .. include:: electrical.rst
 
-CURVES
+The residual background of frame 2 against the background at the five corners, with the
+coarse skim at half the background (``make datasheet-data`` on commit 9e5a57c):
+
+.. image:: residual.png
+
+The output swing against the signal over a 500 nA background at 4.5 V, and its deviation
+from the end-point line (same run):
+
+.. image:: transfer.png
+
+The output noise at 500 nA of background and 500 nA of signal, split by contributor (same
+run). The sampled terms are the noise that the memory holds from the memorise window, the
+integrated term is the noise of the integrating channel over 10 us, and kT/C of the reset
+and sample capacitors is added. "sampled, rest" is every other device in the memorise path.
+
+.. image:: noise.png
 
 TEST procedure
 --------------
 
-TEST_PROCEDURE
+In TEST mode the detector is disconnected and TESTIN drives XIN through an on-chip 0.5 MOhm,
+with a 1 MOhm to VREF in place of the detector shunt. Drive TESTIN as a voltage from a
+low-impedance source (V = 0.6 V - I x 0.5 MOhm, 0.35 V for 500 nA) and read the current
+that the tester draws at each level, so the resistor's spread drops out. Set TEST high
+before EN rises. The first TEST frame after enable or after a normal frame is a normal
+frame, and every second one keeps SUB open, so OUT then shows the forced current less
+everything removed ahead of the memory. In each frame that you read, take OUT at the reset
+level (between h11 and h12) and again after the sample (from 2 us after the next h0 to the
+next h11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Kind
+     - TESTIN
+     - VDD - VSKIM
+     - Reading
+   * - 0, 1
+     - normal, SUB open
+     - background
+     - setting a
+     - not read
+   * - 2
+     - normal
+     - background
+     - a
+     - memory error
+   * - 3
+     - SUB open
+     - background
+     - a
+     - removal at a
+   * - 4
+     - normal
+     - step level from h10 to between the next h0 and h1
+     - a
+     - gain
+   * - 5
+     - SUB open
+     - background
+     - a, then b from h10, back to a before the next h1
+     - removal at b
+
+Write the readings to a CSV file (the user guide gives its columns) and run
+``python3 tester/readings.py FILE --background NA``. The routine returns the memory error in
+nA and the VDD - VSKIM that removes half of the given background ahead of the memory, and it
+refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading. The removal
+includes the 1:5 mirror's trickle share on XIN (7.9 to 12.5 nA in the test_mode runs), so the
+skim itself is set that much under half. In the test_mode bench, with 50 pF of cable on
+TESTIN at every corner, the memory error that the routine reads from OUT agrees with the one
+probed inside the channel to within 0.39 to 0.46 of the larger of 0.5 % of the forced
+background and 0.5 nA (TEST_ROW).
 
 Area
 ----
@@ -160,7 +238,7 @@ The drawn core is three cells, each DRC clean in KLayout and Magic and matched i
      - 40.13 x 51.85
      - 2081
 
-The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in CORE_RUN. The
+The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in CI_RUN. The
 amplifier, input stage, skim, integrator, bias, level shifters and sequencer are not drawn.
 
 .. image:: core_layout.png
@@ -168,4 +246,18 @@ amplifier, input stage, skim, integrator, bias, level shifters and sequencer are
 What is not verified
 --------------------
 
-NOT_VERIFIED
+- Only the core (cmi_mirror, memory and mirror_1to5) is drawn and extracted. The other cells
+  are schematics with estimated wire loads, and no pad, ESD structure or substrate coupling
+  is modelled.
+- Mismatch is simulated in the sigma row alone (30 fixed-seed samples a corner), and in the
+  model's 16 pixels. Every other row is nominal.
+- The noise figure is an estimate from .noise at two operating points plus sampled kT/C.
+  ngspice has no periodic noise analysis.
+- Whole frames run at the five corners only. The corner crossings (slow and cold at 4.5 V,
+  fast and hot at 4.5 V, and the passives at the other extreme) ran block benches only.
+- Supply ripple, clock jitter and a signal present while the memory samples are not
+  simulated.
+- TEST mode was simulated at one forced background (500 nA). About 1 uA at the high-resistance
+  corner needs TESTIN near 0 V, and that was not simulated.
+- The sequencer is verified as RTL in Icarus and timed after the OpenROAD flow at its slow
+  (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries. The kit has no fast library at 1.98 V.

@@ -23,7 +23,7 @@ ROWS = [
     ("power", "Power", "1 uA background, 5.0 V, 27 C", "schematic"),
     ("fpn_reduction", "FPN reduction", "16 pixels, 8 % nonuniformity, 300 nA", "model"),
     ("model_agreement", "Model against transistors, over its limit", "100 nA to 1 uA", "model"),
-    ("test_mode", "TEST memory error, OUT against probe", "forced background", "schematic"),
+    ("test_memory_error", "TEST memory error, OUT against probe, over its limit", "500 nA forced, 50 pF on TESTIN", "transistors"),
 ]
 LEAST_LIMIT = {"integrator_range", "phase_margin", "mirror_phase_margin", "fpn_reduction"}
 CORNER = re.compile(r"^(\w+)")

@@ -165,8 +165,8 @@ Testbenches
      - one background, frames 0 to 3 plain and frame 4 with a known 200 nA signal for the gain
    * - sigma
      - residual_pct
-     - the residual frames at 500 nA with the calibration signal in frame 3, one mismatch
-       sample a run
+     - three frames at 500 nA, frame 2 read with the gain expected from the capacitors and
+       the follower, one mismatch sample a run
    * - linearity
      - nonlinearity_pct
      - 0 to 500 nA of signal over 500 nA in six frames, at 4.5 V
@@ -196,6 +196,10 @@ Testbenches
    * - startup
      - settle_us
      - every self-biased node after EN from a zero state, the worst of them
+   * - model
+     - agreement_ratio, fpn_reduction
+     - block characterisation, the residual model against four whole-channel runs, and 16
+       pixels for the FPN (model/bench.py)
    * - test_mode
      - error_difference_ratio, and the tester readings
      - six TEST frames with TESTIN driven as a voltage through 50 pF of cable; the memory error
@@ -233,6 +237,31 @@ the memorise operating point, and adds kT/C of the reset, sample and memory capa
 You run the corner crossings (slow and cold at 4.5 V, fast and hot at 4.5 V, and the
 passives at the other extreme of each) with ``make crossings``. They use their own
 configuration, benches/crossings.toml, and are not part of CI.
+
+Model
+-----
+
+The residual model, model/heskim_model.py, is a numpy and scipy model of the residual
+background. In it the memory stores x5 while the 1:5 output carries its trickle share,
+holds that current with its errors, and the 1:5 mirror returns a fifth of it, plus the
+trickle, to XIN. Each error is a term of its own: the x5 and 1:5 mirror ratios, the trickle
+share, the memory's settling in the 4 us window, the switch charge when MEM opens, the
+coupling from the memory drain when SUB closes, the droop of the held current, the settling
+of the 1:5 output and of the input loop after h12, the x1 ratio, and the keep-alive sink
+against its copy on VINT. The memory's sampled kT/C noise is printed as well.
+
+The model bench (``signoff sim signoff/heskim.toml model --corner CORNER``) measures every
+parameter at the corner it runs at. Operating points of cmi_mirror, mirror_1to5, the
+keep-alive sink and copy, the skim and the memory give the static terms. A memorise block,
+which runs the input stage, memory and return mirror through frames 0 to 2 on ideal phases
+with the skim as an ideal current and VINT held at 0.6 V, gives the memory's gate steps and
+the settling terms. The bench compares the model with frame 2 of the whole channel at
+100 nA, 200 nA, 500 nA and 1 uA, with the gain checked by a calibration frame, and prints
+the worst as model.agreement_ratio. For model.fpn_reduction it draws 16 pixels at 300 nA
+with 8 % dark-current nonuniformity from a fixed seed, each with its own mismatch from
+seeded block simulations, with the coarse skim shared at half the mean. The FPN without
+suppression is the channel's own output spread with the skim and the memory off, so it holds
+the x1 gain mismatch as well as the dark-current spread.
 
 TEST mode
 ---------

@@ -257,7 +257,7 @@ def memories_deck(stored):
 
 
 def channel_deck(background):
-    return [f".param background={background:.6g}", ".param calibration_frame=3"] + [
+    return [f".param background={background:.6g}", ".param calibration_frame=3 calibrated=1"] + [
         line for line in expand(ROOT / "benches/residual.inc") if not line.lower().startswith(".param calibration_frame")
     ]
 
