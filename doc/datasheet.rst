@@ -133,13 +133,16 @@ Electrical characteristics
 Min and max are taken over the five corners, and Typ is tt. The corners are tt (5.0 V,
 27 C), ss_cold (slow, 4.5 V, 0 C, resistors and capacitors high), ff_hot (fast, 5.5 V,
 70 C, passives low), sf_cold (fast NMOS, slow PMOS, 4.5 V, 0 C) and fs_cold (slow NMOS, fast
-PMOS, 5.5 V, 0 C). Every figure comes from ``signoff run signoff/heskim.toml`` in CI_RUN.
+PMOS, 5.5 V, 0 C). Every figure comes from ``signoff run signoff/heskim.toml`` in the CI run on a clean clone
+of commit 125f840.
 Every transistor figure was simulated with the drawn core (cmi_mirror, memory and
 mirror_1to5) on its extracted netlist and the other cells as schematics with estimated wire
-loads. Basis names what the specification judges each row on: the extracted core, the
-schematic, or the model. The residual rows are given over their limit, the larger of 2 % of
-the background and 3 nA, so 1.0 is the limit. Power is held at tt only. At the other corners
-the power bench gave 48.5 to 106.6 uW (user guide).
+loads. Basis names what the specification judges each row on (the extracted core, the
+schematic or the model), and "transistors" marks a row of the project's own. The residual,
+model and TEST rows are given over their limits, so 1.0 is the limit. For the residual that
+is the larger of 2 % of the background and 3 nA. Power is held at tt only. At the other
+corners the power bench gave 48.5 to 106.6 uW on commit 8a0ff33 (user guide), before the
+keep-alive went from 50 to 100 nA.
 
 .. include:: electrical.rst
 
@@ -214,8 +217,8 @@ refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading. 
 includes the 1:5 mirror's trickle share on XIN (7.9 to 12.5 nA in the test_mode runs), so the
 skim itself is set that much under half. In the test_mode bench, with 50 pF of cable on
 TESTIN at every corner, the memory error that the routine reads from OUT agrees with the one
-probed inside the channel to within 0.39 to 0.46 of the larger of 0.5 % of the forced
-background and 0.5 nA (TEST_ROW).
+probed inside the channel to within 0.32 to 0.46 of the larger of 0.5 % of the forced
+background and 0.5 nA (row test_memory_error in the table above).
 
 Area
 ----
@@ -238,7 +241,7 @@ The drawn core is three cells, each DRC clean in KLayout and Magic and matched i
      - 40.13 x 51.85
      - 2081
 
-The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in CI_RUN. The
+The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI run on a clean clone of commit 125f840. The
 amplifier, input stage, skim, integrator, bias, level shifters and sequencer are not drawn.
 
 .. image:: core_layout.png

@@ -397,8 +397,9 @@ The areas are the figures CELL.area_um2 of ``signoff run signoff/heskim_core.tom
 Power
 -----
 
-The power row is held at tt (68.5 uW in ``signoff run`` on commit 21006ed). The same bench
-at the other corners, ``signoff sim signoff/heskim.toml power --corner
+The power row is held at tt (69.8 uW in ``signoff run`` on commit 125f840, with the 100 nA
+keep-alive). The same bench at the other corners, before the keep-alive went from 50 to
+100 nA, ``signoff sim signoff/heskim.toml power --corner
 ss_cold,ff_hot,sf_cold,fs_cold`` on commit 8a0ff33, gives 48.5, 106.6, 49.9 and 78.0 uW.
 
 CPU time
@@ -406,7 +407,7 @@ CPU time
 
 Each bench's CPU time for one run at tt on one thread, user plus system time of
 ``signoff sim signoff/heskim.toml BENCH --corner tt`` (about 2 s of it is signoff's own), on
-commit 8a0ff33 with the core extracted:
+commit 125f840 with the core extracted and the machine otherwise idle:
 
 .. list-table::
    :header-rows: 1
@@ -415,43 +416,52 @@ commit 8a0ff33 with the core extracted:
      - One run (s)
      - Runs in CI
    * - frame
-     - 107
+     - 66
      - 5
    * - residual
-     - 55
+     - 34
      - 25
    * - sigma
-     - 47
+     - 23
      - 150
    * - linearity
-     - 71
+     - 39
      - 5
    * - range
-     - 21
+     - 12
      - 5
    * - recovery
-     - 99
+     - 48
      - 5
    * - bias
-     - 105
+     - 48
      - 5
    * - loop
-     - 9
+     - 6
      - 10
    * - mirror_loop
-     - 7
+     - 6
      - 10
    * - noise
-     - 25
+     - 13
      - 5
    * - power
-     - 31
+     - 17
      - 1
    * - startup
-     - 25
+     - 15
      - 5
+   * - test_mode
+     - 35
+     - 5
+   * - model
+     - 130
+     - 10 (5 and 5 for its fault)
    * - sequencer
      - 2
+     - 2 (1 and 1 for its fault)
+   * - flow
+     - 145
      - 1
    * - core_mirror
      - 3
@@ -464,10 +474,15 @@ commit 8a0ff33 with the core extracted:
      - 3
 
 The core configuration, ``signoff run signoff/heskim_core.toml`` with its DRC, LVS,
-extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128).
-The 150 mismatch runs of the sigma row take about three quarters of CI. The sigma bench stops
-after its calibration frame 3, a fifth shorter than the residual bench. The bias bench
-steps its DC sweep by 50 nA, because under signoff's ngspice settings every DC point falls
-back on gmin stepping. ngspice's KLU solver was tried on the residual bench and is not
-used: its time step collapsed near 7.5 us, where the cosimulated sequencer fell behind,
-and the run had not finished after 10 minutes. The whole CI run is timed in the README.
+extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128). The whole
+of ``.ci/run`` on a clean clone of commit 125f840 took 151 CPU-minutes on 8 cores; with
+eight runs at once the benches take about a quarter more CPU than the table gives. The 150 mismatch
+runs of the sigma row take about half of it, and the model bench, which a planted fault runs
+a second time at every corner, about a seventh. The sigma bench runs three frames that carry
+the background alone and reads frame 2 with the gain expected from the capacitors and the
+follower, because across the 150 runs of the CI run of commit b2c3fdd a calibration frame's
+gain was within -1.9 and +1.3 % of it; that frame took a fifth of the row's time. The bias
+bench steps its DC sweep by 50 nA, because under signoff's ngspice settings every DC point
+falls back on gmin stepping. ngspice's KLU solver was tried on the residual bench and is not
+used: its time step collapsed near 7.5 us, where the cosimulated sequencer fell behind, and
+the run had not finished after 10 minutes. The whole CI run is timed in the README.
