@@ -159,7 +159,8 @@ from the end-point line (same run):
 The output noise at 500 nA of background and 500 nA of signal, split by contributor (same
 run). The sampled terms are the noise that the memory holds from the memorise window, the
 integrated term is the noise of the integrating channel over 10 us, and kT/C of the reset
-and sample capacitors is added. "sampled, rest" is every other device in the memorise path.
+and sample capacitors is added. "sampled, rest" holds every other source that the memory
+samples, the detector's 1 MOhm shunt, the skim, the memory and the 1:5 mirror among them.
 
 .. image:: noise.png
 
@@ -170,8 +171,8 @@ In TEST mode the detector is disconnected and TESTIN drives XIN through an on-ch
 with a 1 MOhm to VREF in place of the detector shunt. Drive TESTIN as a voltage from a
 low-impedance source (V = 0.6 V - I x 0.5 MOhm, 0.35 V for 500 nA) and read the current
 that the tester draws at each level, so the resistor's spread drops out. Set TEST high
-before EN rises. The first TEST frame after enable or after a normal frame is a normal
-frame, and every second one keeps SUB open, so OUT then shows the forced current less
+before EN rises. The first TEST frame after enable or after a normal frame closes SUB as
+usual and shows the memory error, and every second one keeps SUB open, so OUT then shows the forced current less
 everything removed ahead of the memory. In each frame that you read, take OUT at the reset
 level (between h11 and h12) and again after the sample (from 2 us after the next h0 to the
 next h11).
@@ -262,5 +263,5 @@ What is not verified
   simulated.
 - TEST mode was simulated at one forced background (500 nA). About 1 uA at the high-resistance
   corner needs TESTIN near 0 V, and that was not simulated.
-- The sequencer is verified as RTL in Icarus and timed after the OpenROAD flow at its slow
-  (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries. The kit has no fast library at 1.98 V.
+- The sequencer is checked as RTL by its Icarus testbench and timed after the OpenROAD flow
+  at its slow (1.60 V, 100 C) and fast (1.95 V, -40 C) libraries. The kit has no fast library at 1.98 V.
