@@ -347,7 +347,7 @@ signoff/heskim.toml BENCH`` at the five corners on that commit, with the core ex
    * - N14
      - The TEST parity was cleared only by EN low. After three TEST frames, a normal frame
        and TEST again, the first TEST frame held SUB open, so OUT showed the forced current
-       less the skim (about 1.5 V) where the tester expects the memory error (a few mV).
+       less the skim where the tester expects the memory error.
        The short testbench copied the sequencer's rule and ran one even TEST pair, so it
        could not see this.
      - high
