@@ -64,6 +64,13 @@ def style(axis, xlabel, ylabel):
     axis.legend(fontsize=7)
 
 
+def save(figure, target):
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+    plt.close(figure)
+    print(f"wrote {target}")
+
+
 def read_residual(data):
     table = {}
     for corner in CORNERS:
@@ -111,10 +118,7 @@ def plot_residual(table, target):
     right.set_xscale("log")
     style(left, "background (nA)", "residual, frame 2 (nA)")
     style(right, "background (nA)", "residual over its limit")
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
-    plt.close(figure)
-    print(f"wrote {target}")
+    save(figure, target)
 
 
 def plot_transfer(table, target):
@@ -130,10 +134,7 @@ def plot_transfer(table, target):
     right.axhline(-0.3, color="k", linestyle="--", linewidth=0.8)
     style(left, "signal (nA), 500 nA background", "output swing (V)")
     style(right, "signal (nA)", "deviation from end-point line (% FS)")
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
-    plt.close(figure)
-    print(f"wrote {target}")
+    save(figure, target)
 
 
 def plot_noise(table, target):
@@ -146,10 +147,7 @@ def plot_noise(table, target):
     axis.set_xticks(range(len(NOISE_TERMS)))
     axis.set_xticklabels([label for _, label in NOISE_TERMS], rotation=30, ha="right", fontsize=7)
     style(axis, "", "rms at the output (mV)")
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
-    plt.close(figure)
-    print(f"wrote {target}")
+    save(figure, target)
 
 
 def main(arguments):

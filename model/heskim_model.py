@@ -14,6 +14,13 @@ class ModelInputError(ValueError):
     pass
 
 
+def require_finite(record, what):
+    for field in dataclasses.fields(record):
+        value = getattr(record, field.name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelInputError(f"{what} figure {field.name} is {value!r}, not a finite number")
+
+
 @dataclasses.dataclass(frozen=True)
 class Blocks:
     """Static block figures at one background, in amperes, volts and siemens.
@@ -40,10 +47,7 @@ class Blocks:
     stored_reference: float
 
     def __post_init__(self):
-        for field in dataclasses.fields(self):
-            value = getattr(self, field.name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelInputError(f"block figure {field.name} is {value!r}, not a finite number")
+        require_finite(self, "block")
         positive = ("background", "skim", "x5_ratio", "x1_ratio", "keepalive_sink", "keepalive_copy",
                     "return_memorise", "return_held", "held_reference", "return_ratio", "memory_gm", "stored_reference")
         for name in positive:
@@ -75,10 +79,7 @@ class Frame:
     x1_integrate: float
 
     def __post_init__(self):
-        for field in dataclasses.fields(self):
-            value = getattr(self, field.name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelInputError(f"frame figure {field.name} is {value!r}, not a finite number")
+        require_finite(self, "frame")
         for name in ("held", "return_integrate", "x1_integrate"):
             if getattr(self, name) <= 0:
                 raise ModelInputError(f"frame figure {name} must be positive, got {getattr(self, name):.4g}")
@@ -270,10 +271,7 @@ class Pixel:
     memory_offset: float
 
     def __post_init__(self):
-        for field in dataclasses.fields(self):
-            value = getattr(self, field.name)
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelInputError(f"pixel figure {field.name} is {value!r}, not a finite number")
+        require_finite(self, "pixel")
 
 
 def pixel_residual(pixel, dark, dynamic):
