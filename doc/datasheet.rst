@@ -215,7 +215,7 @@ Write the readings to a CSV file (the user guide gives its columns) and run
 ``python3 tester/readings.py FILE --background NA``. The routine returns the memory error in
 nA and the VDD - VSKIM that removes half of the given background ahead of the memory, and it
 refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading. The removal
-includes the 1:5 mirror's trickle share on XIN (7.9 to 12.5 nA in the test_mode runs), so the
+includes the 1:5 mirror's trickle share on XIN (7.9 to 12.5 nA in the test_mode runs on commit 58b53b3), so the
 skim itself is set that much under half. In the test_mode bench, with 50 pF of cable on
 TESTIN at every corner, the memory error that the routine reads from OUT agrees with the one
 probed inside the channel to within 0.32 to 0.46 of the larger of 0.5 % of the forced

@@ -265,7 +265,8 @@ Memory drain floating before MEM closed
 With the keep-alive at 100 nA the 100 nA point of the residual row went to 1.13 of its
 limit at ff_hot and 1.03 at ss_cold once the sample pedestal below was removed. The
 residual deck at ff_hot and 100 nA, rerun with the currents of MIN, x5, the memory
-transistor and the 1:5 output saved, showed the cause. DUMP fell at h0 (change A2), so from
+transistor and the 1:5 output saved (commit ba6b0ac with DUMP still falling at h0), showed
+the cause. DUMP fell at h0 (change A2), so from
 h0 to h1 x5 fed the memory drain with MEM still open. x5 then carries five times MIN's
 integration current, not the memorised one, so it exceeded the held current (243 against
 175 nA at h0.2) and drove the drain towards VDD. When MEM closed at h1 the drain's charge
@@ -279,22 +280,23 @@ follows MIN, which carries the keep-alive and the signal at h0.
 DUMP now falls at h1 with MEM, so x5 stays on the dump while the drain is open. The
 residual at 100 nA is 0.08 to 0.41 of its limit at the five corners and the 150 nA point
 0.02 to 0.61 (``signoff sim signoff/heskim.toml residual --at background=100n,150n`` on
-commit ba6b0ac). The memory bench with DUMP falling at the MEM edge reads the same held
-current as with the old timing within 0.05 %, because its x5 is an ideal source equal to
-the stored current. The sequencer's testbench expects DUMP high at h0 and no longer checks
+commit ba6b0ac). The memory bench's deck at tt, rerun with either DUMP timing
+(commit ba6b0ac), reads the same held current within 0.05 %, because its x5 is an ideal
+source equal to the stored current. The sequencer's testbench expects DUMP high at h0 and no longer checks
 an order inside the h1 step, where MEM and DUMP change on one edge.
 
 Sample pedestal
 ---------------
 
 At ff_hot and 150 nA the output read 12.72 mV below its reset level where the integrated
-current accounted for 8.4 mV. The rest was the sample switch: when SMP opened at h0 the hold
+current accounted for 8.4 mV (residual deck rerun with VINT, the hold node and OUT saved,
+commit 57167a9 with the 100 nA keep-alive). The rest was the sample switch: when SMP opened at h0 the hold
 node fell 4.4 mV (591.57 to 587.2 mV) while VINT was still. A minimum nfet at VINT near
 0.6 V holds about 2.6 fC of channel charge, and half of it on 300 fF is 4.4 mV; the pfet is
 off there. Half-size dummies on the hold node driven by SMPB5 and SMP5 read -5.3 mV with a
 switch of twice the width, because a dummy turned on while the switch still conducted and
 took part of its charge from VINT. With the dummies switched by two local inverters on SMP5,
-a few ns after the switch, the step is -0.003 mV. The pedestal had offset the memorise error
+a few ns after the switch, the step is -0.003 mV (the same deck on commit ba6b0ac). The pedestal had offset the memorise error
 at 100 nA by about 1.3 nA, which is why that point rose when it went; the DUMP change above
 removes that error at its cause.
 
@@ -539,3 +541,14 @@ At tt and 100 nA the model reads 0.47 nA and the channel 0.75 nA. The largest te
 there are the memorise settling (+2.08 nA), the switch charge at h9 (-0.81 nA), the drain
 coupling at h10 (-0.37 nA) and the input loop's settling after h12 (-0.33 nA). At 1 uA the
 switch charge (-2.52 nA) and the input settling (-0.91 nA) lead.
+
+Model bench lost a parameter
+----------------------------
+
+After the sigma bench dropped its calibration frame, benches/residual.inc took the
+parameter calibrated from the deck that includes it. The model bench builds its
+whole-channel decks from residual.inc and did not set it, so ngspice stopped with
+"Undefined parameter [calibrated]" and the bench printed no figure (``signoff sim
+signoff/heskim.toml model --corner tt`` on commit ee45f69). Its channel decks now set
+calibrated=1, and the same run printed an agreement of 0.561 and an FPN reduction of 8.23.
+

@@ -317,7 +317,7 @@ Frames 2 to 5 can be repeated and averaged, and more SUB-open settings can be ad
 the readings to one CSV file and run ``python3 tester/readings.py FILE --background NA``. It
 prints the memory error in nA and the VDD - VSKIM that removes half of the given background
 ahead of the memory. That removal is the skim plus the 1:5 mirror's trickle share on XIN
-(7.9 to 12.5 nA in the test_mode runs), so the skim itself is set that much under half. The
+(7.9 to 12.5 nA in the test_mode runs on commit 58b53b3), so the skim itself is set that much under half. The
 routine refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading with
 an error and returns nothing.
 
