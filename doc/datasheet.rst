@@ -134,7 +134,7 @@ Min and max are taken over the five corners, and Typ is tt. The corners are tt (
 27 C), ss_cold (slow, 4.5 V, 0 C, resistors and capacitors high), ff_hot (fast, 5.5 V,
 70 C, passives low), sf_cold (fast NMOS, slow PMOS, 4.5 V, 0 C) and fs_cold (slow NMOS, fast
 PMOS, 5.5 V, 0 C). Every figure comes from ``signoff run signoff/heskim.toml`` in the CI run on a clean clone
-of commit 125f840.
+of commit f38ec5d.
 Every transistor figure was simulated with the drawn core (cmi_mirror, memory and
 mirror_1to5) on its extracted netlist and the other cells as schematics with estimated wire
 loads. Basis names what the specification judges each row on (the extracted core, the
@@ -242,7 +242,7 @@ The drawn core is three cells, each DRC clean in KLayout and Magic and matched i
      - 40.13 x 51.85
      - 2081
 
-The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI run on a clean clone of commit 125f840. The
+The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI run on a clean clone of commit f38ec5d. The
 amplifier, input stage, skim, integrator, bias, level shifters and sequencer are not drawn.
 
 .. image:: core_layout.png

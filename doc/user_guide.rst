@@ -475,7 +475,7 @@ commit 125f840 with the core extracted and the machine otherwise idle:
 
 The core configuration, ``signoff run signoff/heskim_core.toml`` with its DRC, LVS,
 extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128). The whole
-of ``.ci/run`` on a clean clone of commit 125f840 took 151 CPU-minutes on 8 cores; with
+of ``.ci/run`` on a clean clone of commit f38ec5d took 154 CPU-minutes on 8 cores (22 min 34 s); with
 eight runs at once the benches take about a quarter more CPU than the table gives. The 150 mismatch
 runs of the sigma row take about half of it, and the model bench, which a planted fault runs
 a second time at every corner, about a seventh. The sigma bench runs three frames that carry

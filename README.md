@@ -18,7 +18,7 @@ heskim is a long-wave infrared readout channel for a cooled detector, in SKY130 
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 125f840 on 2026-12-21, that is `signoff run signoff/heskim_core.toml` and `signoff run signoff/heskim.toml`, at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold), with 30 fixed-seed mismatch samples a corner for the sigma row. Every frame bench starts from a zero state. The table is the spec/table.md that signoff wrote for that run. Every row ran with the core cells (cmi_mirror, memory, mirror_1to5) on their Magic-extracted netlists and the other cells as schematics with estimated wire loads, so the residual rows marked (E) are judged on the extracted core, as the specification asks. signoff labels every status of this configuration "on the schematic", because its kind, models, has no extracted status. The model rows (M) come from the model bench, the sequencer rows from its Icarus testbench, and the flow rows from the OpenROAD flow at its slow and fast corners. Every row is met and signoff/pending is empty, so the verdict is SIGNOFF PASS, and both planted faults of this configuration (MEM opening two steps late in the sequencer, and keep-alive copy units drawn at a sixteenth of their area) were caught.
+These figures come from `.ci/run` on a clean clone of commit f38ec5d on 2026-12-21, that is `signoff run signoff/heskim_core.toml` and `signoff run signoff/heskim.toml`, at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_cold), with 30 fixed-seed mismatch samples a corner for the sigma row. Every frame bench starts from a zero state. The table is the spec/table.md that signoff wrote for that run. Every row ran with the core cells (cmi_mirror, memory, mirror_1to5) on their Magic-extracted netlists and the other cells as schematics with estimated wire loads, so the residual rows marked (E) are judged on the extracted core, as the specification asks. signoff labels every status of this configuration "on the schematic", because its kind, models, has no extracted status. The model rows (M) come from the model bench, the sequencer rows from its Icarus testbench, and the flow rows from the OpenROAD flow at its slow and fast corners. Every row is met and signoff/pending is empty, so the verdict is SIGNOFF PASS, and both planted faults of this configuration (MEM opening two steps late in the sequencer, and keep-alive copy units drawn at a sixteenth of their area) were caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The residual row names four backgrounds, so the range between them was swept at 
 
 The core configuration ended SIGNOFF PASS in the same run: zero DRC errors in KLayout and Magic and an LVS match for each of the three cells, its three block rows met at tt, ss_cold and ff_hot, and both of its planted faults caught (an extra output unit in the mirror_1to5 schematic, and a unit gate left off the common gate line in the layout). The cells are 2166, 2884 and 2081 um2.
 
-That CI run took 22 min 34 s on 8 cores and 151 CPU-minutes (user plus system time); the 150 mismatch runs of the sigma row take about half of it, and the model bench with its planted fault about a seventh. The user guide gives each bench's CPU time.
+That CI run took 22 min 34 s on 8 cores and 154 CPU-minutes (user plus system time); the 150 mismatch runs of the sigma row take about half of it, and the model bench with its planted fault about a seventh. The user guide gives each bench's CPU time.
 
 ## Tools
 
