@@ -37,7 +37,7 @@ layout-picture: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds doc/core_layout.png
 
 # Run one frame pattern of the channel at typical
-frame: sequencer
+frame: sequencer layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 
 # Run each block's shortest bench at the corner crossings, one corner at a time
