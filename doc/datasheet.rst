@@ -46,7 +46,8 @@ Pins
        taken at each frame start
    * - OUT
      - analog out
-     - PMOS source-follower output, valid from h0 to the next h12, drives 2 pF
+     - PMOS source-follower output, drives 2 pF; it holds the sample from h0 to h11 of the
+       same frame, then carries the reset level until h12 (see Frame timing)
 
 Frame timing
 ------------
@@ -67,13 +68,23 @@ A frame is 16 clocks (16 us). Steps are half clocks, h0 being the rising edge of
    * - h10
      - SUB and KA close and DUMP rises; the detector signal is expected from here
    * - h11
-     - SMP closes and the 300 fF follows the integrator
+     - SMP closes and the 300 fF follows the integrator, which RST still holds at the reset
+       level, so OUT carries the reset level from here
    * - h12
      - RST opens: 10 us of integration until the next h0
 
 The channel memorises its input in every frame from h1 to h9, so only current that arrives
 from h10 to the next h0 is read as signal. A signal that is present while the memory samples
-is subtracted as background. After EN rises, or
+is subtracted as background.
+
+OUT is valid from h0 to h11. At h11 it drops to the reset level, and from h12 it follows the
+integration, so the window closes at h11 and not at the next reset. In the calibration frame
+of ``signoff sim signoff/heskim.toml residual --corner tt --at background=100n`` on commit
+56316e9, rerun with OUT written out, the 600 mV sample of the calibration signal was within
+1 mV of its final value 0.2 us after h0, and the sample before it stayed within 0.6 mV of its
+value at that time until h11.
+
+After EN rises, or
 after a step in background, frame 1 is not valid. Read no frame before the third to keep a
 margin of one frame; the frames after a background step are counted the same way.
 

@@ -43,7 +43,7 @@ Pins
      - 1 MHz clock; enable (low resets the sequencer and powers the bias down); test mode
    * - OUT
      - analog out
-     - PMOS source-follower output, valid from the sample to the next reset
+     - PMOS source-follower output, valid from h0 to h11 of the same frame
 
 Frame
 -----
@@ -68,7 +68,8 @@ shifters.
    * - h10
      - SUB and KA close, DUMP rises; the detector signal is expected from here
    * - h11
-     - SMP closes, so the 300 fF follows VINT
+     - SMP closes, so the 300 fF follows VINT, which RST holds at the reset level: OUT
+       carries the reset level from here until h12
    * - h12
      - RST opens: 10 us of integration until h0 of the next frame
 
