@@ -17,9 +17,10 @@ ctester TESTIN 0 50p
 idetector DET 0 dc {iin}
 vcurrent_value IINV 0 {iin}
 
-* phase drivers: enabled, keep-alive on, test select from vl_tsel
+* phase drivers: enabled, keep-alive as integrating (keepalive=1) or as memorising (0), test select from vl_tsel
+.param keepalive=1
 vl_en L_EN 0 {vddd}
-vl_ka L_KA 0 {vddd}
+vl_ka L_KA 0 {vddd*keepalive}
 vl_tsel L_TSEL 0 0
 xshift_en L_EN EN5 ENB5 VDDD VDD 0 level_shifter
 xshift_ka L_KA KA5 KAB5 VDDD VDD 0 level_shifter
@@ -48,6 +49,11 @@ vinject INJ 0 dc 0 ac 1
 .control
 set num_threads=1
 save v(xin) v(xf) v(iinv) v(vddd)
+
+* report the current in MIN
+op
+let min_current_na = 1e9 * abs(@m.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id])
+print min_current_na
 
 * detector connection
 ac dec 40 100 100meg
