@@ -343,6 +343,12 @@ def figures(blocks, frames, pixels, transistor, kelvin):
     out["fpn_without_na"] = without * 1e9
     out["fpn_with_na"] = with_suppression * 1e9
     out["fpn_reduction"] = reduction
+
+    # The unsuppressed FPN above holds the x1 mismatch too, so the reduction is also given
+    # against the dark-current spread alone.
+    reduction_dark, spread = model.dark_fpn_reduction(darks, with_suppression)
+    out["fpn_dark_na"] = spread * 1e9
+    out["fpn_reduction_dark"] = reduction_dark
     out["sampled_noise_na"] = model.sampled_noise(blocks[FPN_BACKGROUND].memory_gm, kelvin) * 1e9
     return out
 

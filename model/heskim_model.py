@@ -310,3 +310,14 @@ def fpn_reduction(pixels, darks, dynamic_at):
     if with_suppression <= 0:
         raise ModelInputError("every pixel has the same residual, so the FPN with suppression is zero")
     return without / with_suppression, without, with_suppression
+
+
+def dark_fpn_reduction(darks, with_suppression):
+    """The dark-current spread alone (rms across pixels) over the FPN with suppression, and that spread."""
+    darks = np.asarray(darks, dtype=float)
+    if darks.size < 2 or not np.all(np.isfinite(darks)):
+        raise ModelInputError(f"need two finite dark currents or more, got {darks.size}")
+    if not math.isfinite(with_suppression) or with_suppression <= 0:
+        raise ModelInputError(f"the FPN with suppression must be positive, not {with_suppression}")
+    spread = float(darks.std())
+    return spread / with_suppression, spread

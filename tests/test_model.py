@@ -150,6 +150,21 @@ def test_fpn_reduction_of_known_pixels(order):
     assert reduction == pytest.approx(24.0, rel=0.01)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_dark_fpn_reduction_of_known_spread(order):
+    darks = (np.array([276, 324, 276, 324]) * NANO)[::order]
+    reduction, spread = model.dark_fpn_reduction(darks, 4 * NANO)
+    assert spread / NANO == pytest.approx(24.0)
+    assert reduction == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("darks, with_suppression", [([300 * NANO], 4 * NANO), ([276 * NANO, math.nan], 4 * NANO),
+                                                     ([276 * NANO, 324 * NANO], 0.0), ([276 * NANO, 324 * NANO], -4 * NANO)])
+def test_garbled_dark_fpn_input_fails(darks, with_suppression):
+    with pytest.raises(model.ModelInputError):
+        model.dark_fpn_reduction(darks, with_suppression)
+
+
 def test_pixel_memory_offset_returns_a_fifth():
     dark = BACKGROUND
     assert model.pixel_residual(pixel(memory_offset=5 * NANO), dark, NO_DYNAMICS) / NANO == pytest.approx(-1.0, abs=1e-3)
