@@ -5,33 +5,36 @@
 .include skim_setting.inc
 
 * frame starts
-.param tf2={t_frame0+2*t_frame} tf3={t_frame0+3*t_frame} tf5={t_frame0+5*t_frame} tf6={t_frame0+6*t_frame}
-.param tf8={t_frame0+8*t_frame} tf9={t_frame0+9*t_frame} tf11={t_frame0+11*t_frame} tf12={t_frame0+12*t_frame}
+.param tf2={t_frame0+2*t_frame} tf3={t_frame0+3*t_frame} tf4={t_frame0+4*t_frame} tf5={t_frame0+5*t_frame}
+.param tf7={t_frame0+7*t_frame} tf8={t_frame0+8*t_frame} tf9={t_frame0+9*t_frame} tf10={t_frame0+10*t_frame}
 .param t_edge=50n t_h10=5u
 
-* detector current: 50 nA reference, then 1 uA, 100 nA and 500 nA, signal from h10 of every third frame
+* detector current: 50 nA reference, then 1 uA, 100 nA and 500 nA, signal from h10 of the read frames
+* The third frame is read at 50 nA and 100 nA and the second at 1 uA and 500 nA. In a
+* run of twelve frames the second frame read about 2.9 mV under the third at 50 nA and
+* 100 nA, and within 0.4 mV of it at 1 uA and 500 nA (design notes).
 idetector DET 0 pwl(
 + 0 0 1n 50n {tf2+t_h10} 50n {tf2+t_h10+t_edge} 550n
-+ {tf3} 550n {tf3+t_edge} 1u {tf5+t_h10} 1u {tf5+t_h10+t_edge} 1.5u
-+ {tf6} 1.5u {tf6+t_edge} 100n {tf8+t_h10} 100n {tf8+t_h10+t_edge} 600n
-+ {tf9} 600n {tf9+t_edge} 500n {tf11+t_h10} 500n {tf11+t_h10+t_edge} 1u
-+ {tf12} 1u {tf12+t_edge} 500n)
++ {tf3} 550n {tf3+t_edge} 1u {tf4+t_h10} 1u {tf4+t_h10+t_edge} 1.5u
++ {tf5} 1.5u {tf5+t_edge} 100n {tf7+t_h10} 100n {tf7+t_h10+t_edge} 600n
++ {tf8} 600n {tf8+t_edge} 500n {tf9+t_h10} 500n {tf9+t_h10+t_edge} 1u
++ {tf10} 1u {tf10+t_edge} 500n)
 
 * coarse skim: off for the reference, then half of each background
 xsetting_1u SET1 SETTING_VDD skim_setting target=500n
 xsetting_100n SET2 SETTING_VDD skim_setting target=50n
 xsetting_500n SET3 SETTING_VDD skim_setting target=250n
-vwindow_1u WIN1 0 pwl(0 0 {tf3} 0 {tf3+t_edge} 1 {tf6} 1 {tf6+t_edge} 0)
-vwindow_100n WIN2 0 pwl(0 0 {tf6} 0 {tf6+t_edge} 1 {tf9} 1 {tf9+t_edge} 0)
-vwindow_500n WIN3 0 pwl(0 0 {tf9} 0 {tf9+t_edge} 1)
+vwindow_1u WIN1 0 pwl(0 0 {tf3} 0 {tf3+t_edge} 1 {tf5} 1 {tf5+t_edge} 0)
+vwindow_100n WIN2 0 pwl(0 0 {tf5} 0 {tf5+t_edge} 1 {tf8} 1 {tf8+t_edge} 0)
+vwindow_500n WIN3 0 pwl(0 0 {tf8} 0 {tf8+t_edge} 1)
 bskim SKIMS 0 v = max(v(VDD) - v(SET1)*v(WIN1) - v(SET2)*v(WIN2) - v(SET3)*v(WIN3), 0)
 
 .control
 set num_threads=1
 save v(out) v(l_rst) v(l_smp) v(set1) v(set2) v(set3)
 
-* run twelve frames
-tran 100n 200.2u
+* run ten frames, up to the last frame's reading
+tran 100n 168.2u
 meas tran vsg_1u_v find v(set1) at=1u
 meas tran vsg_100n_v find v(set2) at=1u
 meas tran vsg_500n_v find v(set3) at=1u
@@ -46,12 +49,12 @@ print h12_offset_ns
 * read each measured frame against its reset level
 meas tran t_reset_ref when v(l_rst)=0.8 fall=3
 meas tran t_hold_ref when v(l_smp)=0.8 fall=3
-meas tran t_reset_1u when v(l_rst)=0.8 fall=6
-meas tran t_hold_1u when v(l_smp)=0.8 fall=6
-meas tran t_reset_100n when v(l_rst)=0.8 fall=9
-meas tran t_hold_100n when v(l_smp)=0.8 fall=9
-meas tran t_reset_500n when v(l_rst)=0.8 fall=12
-meas tran t_hold_500n when v(l_smp)=0.8 fall=12
+meas tran t_reset_1u when v(l_rst)=0.8 fall=5
+meas tran t_hold_1u when v(l_smp)=0.8 fall=5
+meas tran t_reset_100n when v(l_rst)=0.8 fall=8
+meas tran t_hold_100n when v(l_smp)=0.8 fall=8
+meas tran t_reset_500n when v(l_rst)=0.8 fall=10
+meas tran t_hold_500n when v(l_smp)=0.8 fall=10
 let read_ref = t_hold_ref + 5u
 let read_1u = t_hold_1u + 5u
 let read_100n = t_hold_100n + 5u

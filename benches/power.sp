@@ -16,7 +16,7 @@ set num_threads=1
 save v(l_rst) v(set) i(vdd) i(vddd) v(vdd) v(vddd)
 
 * average both supplies over frame 2, from h12 to h12, after a zero-state start
-tran 100n 44u
+tran 100n 41.2u
 meas tran t_start when v(l_rst)=0.8 fall=2
 meas tran t_stop when v(l_rst)=0.8 fall=3
 let supply_power = -v(vdd) * i(vdd) - v(vddd) * i(vddd)

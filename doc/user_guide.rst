@@ -160,7 +160,8 @@ Testbenches
    * - frame
      - error_pct
      - 500 nA of signal over 1 uA, 100 nA and 500 nA (skim at half) against 50 nA with the
-       skim off, twelve frames; the third frame at each background is read
+       skim off, ten frames; the third frame at 50 nA and 100 nA and the second at 1 uA and
+       500 nA are read
    * - residual
      - residual_ratio, invalid_frames
      - one background, frames 0 to 3 plain and frame 4 with a known 200 nA signal for the gain
@@ -176,14 +177,16 @@ Testbenches
      - one integration of 800 nA with the sample switch closed, at 4.5 V
    * - recovery
      - invalid_frames, xin_h9_mv
-     - nine frames, the background stepping from 1 uA to 650 nA in mid-integration and back
-       three frames later, coarse skim left at its 1 uA setting
+     - eight frames, the background stepping from 1 uA to 650 nA in mid-integration of frame
+       2 and back three frames later, coarse skim left at its 1 uA setting
    * - bias
      - change_mv
      - DC sweep of the detector from 0 to 1.5 uA in 50 nA steps, skim off, keep-alive on
    * - loop
-     - phase_margin_deg
-     - input loop opened at the amplifier's XIN input, detector and TEST connections
+     - phase_margin_deg, min_current_na
+     - input loop opened at the amplifier's XIN input, detector and TEST connections, with
+       the keep-alive on as while integrating (keepalive=1) or off as while memorising
+       (keepalive=0)
    * - mirror_loop
      - phase_margin_deg
      - cmi_mirror gate-drive loop opened at SENSE, at 20 nA and at 1.6 uA
@@ -198,7 +201,7 @@ Testbenches
      - settle_us
      - every self-biased node after EN from a zero state, the worst of them
    * - model
-     - agreement_ratio, fpn_reduction
+     - agreement_ratio, fpn_reduction, fpn_reduction_dark
      - block characterisation, the residual model against four whole-channel runs, and 16
        pixels for the FPN (model/bench.py)
    * - test_mode
@@ -262,7 +265,9 @@ the worst as model.agreement_ratio. For model.fpn_reduction it draws 16 pixels a
 with 8 % dark-current nonuniformity from a fixed seed, each with its own mismatch from
 seeded block simulations, with the coarse skim shared at half the mean. The FPN without
 suppression is the channel's own output spread with the skim and the memory off, so it holds
-the x1 gain mismatch as well as the dark-current spread.
+the x1 gain mismatch as well as the dark-current spread. The bench also prints
+model.fpn_reduction_dark, the 24 nA of the dark-current spread alone over the FPN with
+suppression, which no row holds.
 
 TEST mode
 ---------
