@@ -157,6 +157,58 @@ keep-alive went from 50 to 100 nA.
 
 .. include:: electrical.rst
 
+The input loop carries its least current while the channel memorises, with the keep-alive
+off. At 100 nA of background MIN then carries 38.5 (ff_hot) to 42.2 nA (ss_cold) at h9
+(residual bench at the five corners, commits f4716f3 and cd01af7). A row of the project's own holds the loop there, with 45 nA on DET and the
+keep-alive off, which leaves 33.4 to 38.0 nA in MIN. Its phase margin is 73.4 (ff_hot) to
+81.7 degrees (ss_cold) with the detector and 99.7 to 103.1 degrees with the TEST
+connection (``signoff sim signoff/heskim.toml loop --corner CORNER --at iin=45n --at
+keepalive=0`` on commit fbe0488). The electrical table does not hold that row yet.
+
+The FPN reduction row divides the FPN without suppression by the FPN with it, across 16
+pixels at 300 nA with 8 % dark-current nonuniformity (24 nA rms). The FPN without
+suppression is the spread of the channel's own output with the skim and the memory off, so
+it holds x1's mismatch as well as the dark-current spread. Against the dark-current spread
+alone the reduction is lower, and at ff_hot it falls under 6 (model.fpn_reduction_dark,
+which no row holds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FPN without suppression (nA)
+     - FPN with suppression (nA)
+     - Reduction, the row
+     - Reduction against 24 nA
+   * - tt
+     - 28.37
+     - 3.44
+     - 8.23
+     - 6.97
+   * - ss_cold
+     - 28.16
+     - 3.13
+     - 8.99
+     - 7.66
+   * - ff_hot
+     - 28.65
+     - 4.01
+     - 7.15
+     - 5.99
+   * - sf_cold
+     - 28.31
+     - 3.35
+     - 8.45
+     - 7.17
+   * - fs_cold
+     - 28.80
+     - 3.68
+     - 7.83
+     - 6.53
+
+These come from ``signoff sim signoff/heskim.toml model --corner CORNER`` on commit cd01af7,
+and the row's figures (7.15 to 8.99) are those of the electrical table.
+
 The residual background of frame 2 against the background at the five corners, with the
 coarse skim at half the background (``make datasheet-data`` on commit 9e5a57c):
 

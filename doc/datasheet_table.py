@@ -16,6 +16,7 @@ ROWS = [
     ("noise", "Output noise, rms", "500 nA background, 500 nA signal", "schematic"),
     ("bias_change", "Detector bias change", "0 to 1.5 uA", "schematic"),
     ("phase_margin", "Input loop phase margin", "20 nA and 1.5 uA", "schematic"),
+    ("phase_margin_memorise", "Input loop phase margin, memorise", "keep-alive off, 45 nA", "schematic"),
     ("mirror_phase_margin", "Mirror gate-drive loop phase margin", "20 nA and 1.6 uA", "schematic"),
     ("startup_nodes", "Start-up, every bias node within 2 %", "from a zero state", "schematic"),
     ("invalid_frames", "Invalid frames after enable", "zero state", "extracted"),
@@ -25,7 +26,7 @@ ROWS = [
     ("model_agreement", "Model against transistors, over its limit", "100 nA to 1 uA", "model"),
     ("test_memory_error", "TEST memory error, OUT against probe, over its limit", "500 nA forced, 50 pF on TESTIN", "transistors"),
 ]
-LEAST_LIMIT = {"integrator_range", "phase_margin", "mirror_phase_margin", "fpn_reduction"}
+LEAST_LIMIT = {"integrator_range", "phase_margin", "phase_margin_memorise", "mirror_phase_margin", "fpn_reduction"}
 CORNER = re.compile(r"^(\w+)")
 
 

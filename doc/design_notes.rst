@@ -535,7 +535,9 @@ the memory off, x1 times the dark current and the keep-alive less the copy, 28.2
 at the five corners. It is larger than the 24 nA of the dark current alone, because x1's
 mismatch against the diode side (1.9 % one sigma at tt) acts on the whole 400 nA. Against
 24 nA the reduction would be 6.97, 7.66, 5.99, 7.17 and 6.53 at tt, ss_cold, ff_hot,
-sf_cold and fs_cold, so at ff_hot the row rests on that choice.
+sf_cold and fs_cold, so at ff_hot the row rests on that choice. The model bench prints
+that figure as model.fpn_reduction_dark, which no row holds, and gave the same five values
+in ``sim model`` at each corner on commit cd01af7. The datasheet gives both.
 
 At tt and 100 nA the model reads 0.47 nA and the channel 0.75 nA. The largest terms
 there are the memorise settling (+2.08 nA), the switch charge at h9 (-0.81 nA), the drain
@@ -552,3 +554,105 @@ whole-channel decks from residual.inc and did not set it, so ngspice stopped wit
 signoff/heskim.toml model --corner tt`` on commit ee45f69). Its channel decks now set
 calibrated=1, and the same run printed an agreement of 0.561 and an FPN reduction of 8.23.
 
+
+Frame bench needed the core drawn
+---------------------------------
+
+``make frame``, the first command of the README, failed in a fresh clone with "there is no
+file build/gds/cmi_mirror.gds". Since the core cells carry their layouts, every channel
+bench simulates their extracted netlists, and the frame target built only the sequencer.
+It now draws the core first. In a fresh clone of commit f4716f3, ``make frame`` built the
+sequencer and the layout and ran the frame (error_pct 0.011 to 0.961 %). The other targets
+that simulate (datasheet-data, test) already drew the core, and crossings and its benches
+need neither the layout nor the sequencer.
+
+Frames and tolerances behind the CPU time
+-----------------------------------------
+
+CI must stay within 180 CPU-minutes. Each frame bench was run as it stood and cut short at
+tt and ff_hot, to find frames and transient time that its figures do not use (``sim BENCH``
+on commit f4716f3 against commit 34eb111). The frames of the frame, recovery and power
+benches are cut as follows, and every other frame turned out to be needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cut
+     - Figures at tt, before and after
+     - Figures at ff_hot, before and after
+   * - frame
+     - twelve frames to ten: the second frame is read at 1 uA and 500 nA
+     - error_pct 0.961, 0.011, 0.749 and 0.939, 0.007, 0.730
+     - 0.809, 0.053, 0.625 and 0.824, 0.017, 0.649
+   * - recovery
+     - nine frames to eight: the step comes one frame earlier
+     - every frame from the step within 0.03 nA, invalid_frames 1 and 1 both times
+     - within 0.1 nA, invalid_frames 1 and 1 both times
+   * - power
+     - stops at 41.2 us, the end of its window, not 44 us
+     - 69.79 uW both times
+     -
+
+In the twelve-frame run at tt, written out frame by frame, the first frame at 100 nA after
+1 uA swung by +95 mV, so a first frame after a step cannot be read. The second frame read
+2.9 mV under the third at 50 nA (from the zero state) and at 100 nA, and within 0.4 mV of it
+at 1 uA and 500 nA, so the bench keeps three frames at the two low currents.
+
+The residual bench keeps its calibration frame. Without it the gain comes from the
+capacitors and a follower gain read in frame 0, as in the sigma bench, but at low
+background frame 0 hardly moves the hold node (its swing is -27 mV at 100 nA), and the
+follower gain read 1.45 at 100 nA, 0.969 at 150 nA and 0.981 at 200 nA against 0.995 at
+500 nA and 1 uA (tt). Where frame 0 swings by hundreds of millivolts, the calibrated gain
+was within 0.4 % of the expected one at tt and ff_hot. The model bench's whole-channel
+decks run 100 nA and 200 nA too and keep theirs. The model's memorise block needs its
+frame 2: at 100 nA the memory held 201.4 nA in frame 1 and 197.5 nA in frame 2, 0.8 nA
+at XIN. The linearity bench's frame 1 at 500 nA reads 0.8 mV off frame 2 (residual bench,
+-7.58 and -6.75 mV), about 0.05 % of full scale, and test_mode's frames follow the tester
+procedure.
+
+The transient's print step does not set the time step. In a residual run at 100 nA the
+step of 1 us gave 6434 time points against 6719 at 100 ns, 4 % fewer. About 78 % of the
+points lie within 30 ns after a clock edge, and a half clock without an event still costs
+about 20 points. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, here
+the bridges and d_cosim of the sequencer, and ``set xtrtol=7`` keeps it at 7. That run
+then took 4524 time points and 15.6 s of CPU against 21.9 s. With xtrtol at 7 the figures
+moved as in this table (commit 34eb111 without and with the setting, signoff sim on the
+same benches; sigma from four samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, trtol 1 and 7
+     - ff_hot, trtol 1 and 7
+   * - residual.residual_ratio, frames 2 and 3, worst of 100 nA to 1 uA
+     - 0.380, 0.380 and 0.389, 0.409 (150 nA)
+     - 0.622, 0.610 and 0.606, 0.586 (150 nA)
+   * - residual.residual_ratio, largest change at one background
+     - 0.030 (150 nA, frame 3)
+     - 0.025 (150 nA, frame 3)
+   * - model.agreement_ratio
+     - 0.561 and 0.561
+     - 0.226 and 0.304
+   * - model transistor residual, largest change
+     - 0.21 nA (1 uA)
+     - 0.17 nA (1 uA)
+   * - sigma.residual_pct, largest change of a sample
+     - 0.022 %
+     - 0.018 %
+   * - frame.error_pct, worst
+     - 0.939 and 0.969
+     - 0.824 and 0.801
+   * - linearity.nonlinearity_pct
+     - 0.074 and 0.063
+     - 0.029 and 0.029
+   * - recovery.residual_ratio, largest change
+     - 0.013
+     - 0.008
+   * - test_mode.error_difference_ratio
+     - 0.387 and 0.395
+     - 0.446 and 0.439
+
+Every change is under a tenth of its limit, so the project's settings now keep trtol
+at 7. The CPU time of each bench before and after is in the user guide.

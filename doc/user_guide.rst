@@ -411,9 +411,14 @@ ss_cold,ff_hot,sf_cold,fs_cold`` on commit 8a0ff33, gives 48.5, 106.6, 49.9 and 
 CPU time
 --------
 
-Each bench's CPU time for one run at tt on one thread, user plus system time of
-``signoff sim signoff/heskim.toml BENCH --corner tt`` (about 2 s of it is signoff's own), on
-commit 125f840 with the core extracted and the machine otherwise idle:
+Each bench's CPU time for one run at tt on one thread is the user plus system time of
+``signoff sim signoff/heskim.toml -j 1 BENCH --corner tt`` (about 2 s of it is signoff's own),
+with the core extracted. The residual bench ran at 500 nA and the sigma bench with two
+samples, and its figure is for one. The benches that run the cosimulated sequencer were
+timed on commit cd01af7, each beside the same bench on commit f4716f3 so that both saw
+the same load on a shared machine, and the last column gives the figure of f4716f3. The
+others were timed on commit 125f840 with the machine otherwise idle, and no change since
+touches them.
 
 .. list-table::
    :header-rows: 1
@@ -421,63 +426,103 @@ commit 125f840 with the core extracted and the machine otherwise idle:
    * - Bench
      - One run (s)
      - Runs in CI
+     - Commit
+     - On f4716f3 (s)
    * - frame
-     - 66
+     - 22
      - 5
+     - cd01af7
+     - 42
    * - residual
-     - 34
+     - 20
      - 25
+     - cd01af7
+     - 27
    * - sigma
-     - 23
+     - 10
      - 150
+     - cd01af7
+     - 13
    * - linearity
-     - 39
+     - 23
      - 5
+     - cd01af7
+     - 34
    * - range
      - 12
      - 5
+     - 125f840
+     -
    * - recovery
-     - 48
+     - 25
      - 5
+     - cd01af7
+     - 40
    * - bias
      - 48
      - 5
+     - 125f840
+     -
    * - loop
-     - 6
-     - 10
+     - 3
+     - 15
+     - cd01af7
+     - 3
    * - mirror_loop
      - 6
      - 10
+     - 125f840
+     -
    * - noise
      - 13
      - 5
+     - 125f840
+     -
    * - power
-     - 17
+     - 13
      - 1
+     - cd01af7
+     - 17
    * - startup
      - 15
      - 5
+     - 125f840
+     -
    * - test_mode
-     - 35
+     - 25
      - 5
+     - cd01af7
+     - 32
    * - model
-     - 130
+     - 98
      - 10 (5 and 5 for its fault)
+     - cd01af7
+     - 124
    * - sequencer
      - 2
      - 2 (1 and 1 for its fault)
+     - 125f840
+     -
    * - flow
      - 145
      - 1
+     - 125f840
+     -
    * - core_mirror
      - 3
      - 3
+     - 125f840
+     -
    * - core_memory
      - 4
      - 3
+     - 125f840
+     -
    * - core_return
      - 3
      - 3
+     - 125f840
+     -
 
 The core configuration, ``signoff run signoff/heskim_core.toml`` with its DRC, LVS,
 extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128). The whole
@@ -491,4 +536,9 @@ gain was within -1.9 and +1.3 % of it; that frame took a fifth of the row's time
 bench steps its DC sweep by 50 nA, because under signoff's ngspice settings every DC point
 falls back on gmin stepping. ngspice's KLU solver was tried on the residual bench and is not
 used: its time step collapsed near 7.5 us, where the cosimulated sequencer fell behind, and
-the run had not finished after 10 minutes. The whole CI run is timed in the README.
+the run had not finished after 10 minutes. Over the runs of CI, the frames that commit
+34eb111 drops from the frame, recovery and power benches and the trtol that commit cd01af7
+keeps at 7 save about 1200 s of one-run CPU against commit f4716f3 (20 CPU-minutes, before
+the overhead of eight runs at once), about two thirds of it in the sigma and model benches.
+The design notes give the runs that show which frames each bench needs. The whole CI run is
+timed in the README.
