@@ -159,8 +159,9 @@ keep-alive went from 50 to 100 nA.
 
 The input loop carries its least current while the channel memorises, with the keep-alive
 off. At 100 nA of background MIN then carries 38.5 (ff_hot) to 42.2 nA (ss_cold) at h9
-(residual bench at the five corners, commits f4716f3 and cd01af7). A row of the project's own holds the loop there, with 45 nA on DET and the
-keep-alive off, which leaves 33.4 to 38.0 nA in MIN. Its phase margin is 73.4 (ff_hot) to
+(residual bench at the five corners, commits f4716f3 and cd01af7). A row of the project's
+own holds the loop there, with 45 nA on DET and the keep-alive off, which leaves 33.4 to
+38.0 nA in MIN. Its phase margin is 73.4 (ff_hot) to
 81.7 degrees (ss_cold) with the detector and 99.7 to 103.1 degrees with the TEST
 connection (``signoff sim signoff/heskim.toml loop --corner CORNER --at iin=45n --at
 keepalive=0`` on commit fbe0488). The electrical table does not hold that row yet.
