@@ -46,7 +46,8 @@ Pins
        taken at each frame start
    * - OUT
      - analog out
-     - PMOS source-follower output, valid from h0 to the next h12, drives 2 pF
+     - PMOS source-follower output, drives 2 pF; it holds the sample from h0 to h11 of the
+       same frame, then carries the reset level until h12 (see Frame timing)
 
 Frame timing
 ------------
@@ -67,13 +68,23 @@ A frame is 16 clocks (16 us). Steps are half clocks, h0 being the rising edge of
    * - h10
      - SUB and KA close and DUMP rises; the detector signal is expected from here
    * - h11
-     - SMP closes and the 300 fF follows the integrator
+     - SMP closes and the 300 fF follows the integrator, which RST still holds at the reset
+       level, so OUT carries the reset level from here
    * - h12
      - RST opens: 10 us of integration until the next h0
 
 The channel memorises its input in every frame from h1 to h9, so only current that arrives
 from h10 to the next h0 is read as signal. A signal that is present while the memory samples
-is subtracted as background. After EN rises, or
+is subtracted as background.
+
+OUT is valid from h0 to h11. At h11 it drops to the reset level, and from h12 it follows the
+integration, so the window closes at h11 and not at the next reset. In the calibration frame
+of ``signoff sim signoff/heskim.toml residual --corner tt --at background=100n`` on commit
+56316e9, rerun with OUT written out, the 600 mV sample of the calibration signal was within
+1 mV of its final value 0.2 us after h0, and the sample before it stayed within 0.6 mV of its
+value at that time until h11.
+
+After EN rises, or
 after a step in background, frame 1 is not valid. Read no frame before the third to keep a
 margin of one frame; the frames after a background step are counted the same way.
 
@@ -145,6 +156,59 @@ corners the power bench gave 48.5 to 106.6 uW on commit 8a0ff33 (user guide), be
 keep-alive went from 50 to 100 nA.
 
 .. include:: electrical.rst
+
+The input loop carries its least current while the channel memorises, with the keep-alive
+off. At 100 nA of background MIN then carries 38.5 (ff_hot) to 42.2 nA (ss_cold) at h9
+(residual bench at the five corners, commits f4716f3 and cd01af7). A row of the project's
+own holds the loop there, with 45 nA on DET and the keep-alive off, which leaves 33.4 to
+38.0 nA in MIN. Its phase margin is 73.4 (ff_hot) to
+81.7 degrees (ss_cold) with the detector and 99.7 to 103.1 degrees with the TEST
+connection (``signoff sim signoff/heskim.toml loop --corner CORNER --at iin=45n --at
+keepalive=0`` on commit fbe0488). The electrical table does not hold that row yet.
+
+The FPN reduction row divides the FPN without suppression by the FPN with it, across 16
+pixels at 300 nA with 8 % dark-current nonuniformity (24 nA rms). The FPN without
+suppression is the spread of the channel's own output with the skim and the memory off, so
+it holds x1's mismatch as well as the dark-current spread. Against the dark-current spread
+alone the reduction is lower, and at ff_hot it falls under 6 (model.fpn_reduction_dark,
+which no row holds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FPN without suppression (nA)
+     - FPN with suppression (nA)
+     - Reduction, the row
+     - Reduction against 24 nA
+   * - tt
+     - 28.37
+     - 3.44
+     - 8.23
+     - 6.97
+   * - ss_cold
+     - 28.16
+     - 3.13
+     - 8.99
+     - 7.66
+   * - ff_hot
+     - 28.65
+     - 4.01
+     - 7.15
+     - 5.99
+   * - sf_cold
+     - 28.31
+     - 3.35
+     - 8.45
+     - 7.17
+   * - fs_cold
+     - 28.80
+     - 3.68
+     - 7.83
+     - 6.53
+
+These come from ``signoff sim signoff/heskim.toml model --corner CORNER`` on commit cd01af7,
+and the row's figures (7.15 to 8.99) are those of the electrical table.
 
 The residual background of frame 2 against the background at the five corners, with the
 coarse skim at half the background (``make datasheet-data`` on commit 9e5a57c):

@@ -43,7 +43,7 @@ Pins
      - 1 MHz clock; enable (low resets the sequencer and powers the bias down); test mode
    * - OUT
      - analog out
-     - PMOS source-follower output, valid from the sample to the next reset
+     - PMOS source-follower output, valid from h0 to h11 of the same frame
 
 Frame
 -----
@@ -68,7 +68,8 @@ shifters.
    * - h10
      - SUB and KA close, DUMP rises; the detector signal is expected from here
    * - h11
-     - SMP closes, so the 300 fF follows VINT
+     - SMP closes, so the 300 fF follows VINT, which RST holds at the reset level: OUT
+       carries the reset level from here until h12
    * - h12
      - RST opens: 10 us of integration until h0 of the next frame
 
@@ -159,7 +160,8 @@ Testbenches
    * - frame
      - error_pct
      - 500 nA of signal over 1 uA, 100 nA and 500 nA (skim at half) against 50 nA with the
-       skim off, twelve frames; the third frame at each background is read
+       skim off, ten frames; the third frame at 50 nA and 100 nA and the second at 1 uA and
+       500 nA are read
    * - residual
      - residual_ratio, invalid_frames
      - one background, frames 0 to 3 plain and frame 4 with a known 200 nA signal for the gain
@@ -175,14 +177,16 @@ Testbenches
      - one integration of 800 nA with the sample switch closed, at 4.5 V
    * - recovery
      - invalid_frames, xin_h9_mv
-     - nine frames, the background stepping from 1 uA to 650 nA in mid-integration and back
-       three frames later, coarse skim left at its 1 uA setting
+     - eight frames, the background stepping from 1 uA to 650 nA in mid-integration of frame
+       2 and back three frames later, coarse skim left at its 1 uA setting
    * - bias
      - change_mv
      - DC sweep of the detector from 0 to 1.5 uA in 50 nA steps, skim off, keep-alive on
    * - loop
-     - phase_margin_deg
-     - input loop opened at the amplifier's XIN input, detector and TEST connections
+     - phase_margin_deg, min_current_na
+     - input loop opened at the amplifier's XIN input, detector and TEST connections, with
+       the keep-alive on as while integrating (keepalive=1) or off as while memorising
+       (keepalive=0)
    * - mirror_loop
      - phase_margin_deg
      - cmi_mirror gate-drive loop opened at SENSE, at 20 nA and at 1.6 uA
@@ -197,7 +201,7 @@ Testbenches
      - settle_us
      - every self-biased node after EN from a zero state, the worst of them
    * - model
-     - agreement_ratio, fpn_reduction
+     - agreement_ratio, fpn_reduction, fpn_reduction_dark
      - block characterisation, the residual model against four whole-channel runs, and 16
        pixels for the FPN (model/bench.py)
    * - test_mode
@@ -261,7 +265,9 @@ the worst as model.agreement_ratio. For model.fpn_reduction it draws 16 pixels a
 with 8 % dark-current nonuniformity from a fixed seed, each with its own mismatch from
 seeded block simulations, with the coarse skim shared at half the mean. The FPN without
 suppression is the channel's own output spread with the skim and the memory off, so it holds
-the x1 gain mismatch as well as the dark-current spread.
+the x1 gain mismatch as well as the dark-current spread. The bench also prints
+model.fpn_reduction_dark, the 24 nA of the dark-current spread alone over the FPN with
+suppression, which no row holds.
 
 TEST mode
 ---------
@@ -405,9 +411,14 @@ ss_cold,ff_hot,sf_cold,fs_cold`` on commit 8a0ff33, gives 48.5, 106.6, 49.9 and 
 CPU time
 --------
 
-Each bench's CPU time for one run at tt on one thread, user plus system time of
-``signoff sim signoff/heskim.toml BENCH --corner tt`` (about 2 s of it is signoff's own), on
-commit 125f840 with the core extracted and the machine otherwise idle:
+Each bench's CPU time for one run at tt on one thread is the user plus system time of
+``signoff sim signoff/heskim.toml -j 1 BENCH --corner tt`` (about 2 s of it is signoff's own),
+with the core extracted. The residual bench ran at 500 nA and the sigma bench with two
+samples, and its figure is for one. The benches that run the cosimulated sequencer were
+timed on commit cd01af7, each beside the same bench on commit f4716f3 so that both saw
+the same load on a shared machine, and the last column gives the figure of f4716f3. The
+others were timed on commit 125f840 with the machine otherwise idle, and no change since
+touches them.
 
 .. list-table::
    :header-rows: 1
@@ -415,63 +426,103 @@ commit 125f840 with the core extracted and the machine otherwise idle:
    * - Bench
      - One run (s)
      - Runs in CI
+     - Commit
+     - On f4716f3 (s)
    * - frame
-     - 66
+     - 22
      - 5
+     - cd01af7
+     - 42
    * - residual
-     - 34
+     - 20
      - 25
+     - cd01af7
+     - 27
    * - sigma
-     - 23
+     - 10
      - 150
+     - cd01af7
+     - 13
    * - linearity
-     - 39
+     - 23
      - 5
+     - cd01af7
+     - 34
    * - range
      - 12
      - 5
+     - 125f840
+     -
    * - recovery
-     - 48
+     - 25
      - 5
+     - cd01af7
+     - 40
    * - bias
      - 48
      - 5
+     - 125f840
+     -
    * - loop
-     - 6
-     - 10
+     - 3
+     - 15
+     - cd01af7
+     - 3
    * - mirror_loop
      - 6
      - 10
+     - 125f840
+     -
    * - noise
      - 13
      - 5
+     - 125f840
+     -
    * - power
-     - 17
+     - 13
      - 1
+     - cd01af7
+     - 17
    * - startup
      - 15
      - 5
+     - 125f840
+     -
    * - test_mode
-     - 35
+     - 25
      - 5
+     - cd01af7
+     - 32
    * - model
-     - 130
+     - 98
      - 10 (5 and 5 for its fault)
+     - cd01af7
+     - 124
    * - sequencer
      - 2
      - 2 (1 and 1 for its fault)
+     - 125f840
+     -
    * - flow
      - 145
      - 1
+     - 125f840
+     -
    * - core_mirror
      - 3
      - 3
+     - 125f840
+     -
    * - core_memory
      - 4
      - 3
+     - 125f840
+     -
    * - core_return
      - 3
      - 3
+     - 125f840
+     -
 
 The core configuration, ``signoff run signoff/heskim_core.toml`` with its DRC, LVS,
 extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128). The whole
@@ -485,4 +536,9 @@ gain was within -1.9 and +1.3 % of it; that frame took a fifth of the row's time
 bench steps its DC sweep by 50 nA, because under signoff's ngspice settings every DC point
 falls back on gmin stepping. ngspice's KLU solver was tried on the residual bench and is not
 used: its time step collapsed near 7.5 us, where the cosimulated sequencer fell behind, and
-the run had not finished after 10 minutes. The whole CI run is timed in the README.
+the run had not finished after 10 minutes. Over the runs of CI, the frames that commit
+34eb111 drops from the frame, recovery and power benches and the trtol that commit cd01af7
+keeps at 7 save about 1200 s of one-run CPU against commit f4716f3 (20 CPU-minutes, before
+the overhead of eight runs at once), about two thirds of it in the sigma and model benches.
+The design notes give the runs that show which frames each bench needs. The whole CI run is
+timed in the README.
