@@ -20,6 +20,20 @@ vl_tsel L_TSEL 0 0
 * background only while memorising; the signal joins for integration
 .param background=500n signal=500n
 idetector DET 0 dc {background} ac 1
+
+* background shot noise, 2qI onto DET
+* The detector source is noiseless. A resistor of 2kT/(qI), held at its own 300.15 K
+* and shorted by a zero source, makes exactly 2qI of current noise, and the copy puts
+* it on DET without loading the node. The post script reports it as its own term.
+vshot SHOT 0 dc 0
+rshot SHOT 0 {2 * 1.380649e-23 * 300.15 / (1.602176634e-19 * background)} temp=27 noisy=1
+fshot DET 0 vshot 1
+
+* memory hold capacitor as drawn, read at this corner
+* The extracted memory renumbers its devices, so the bench carries a kit capacitor of
+* the drawn size and reads that one.
+xmemory_cap MEMORY_CAP 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+rmemory_cap MEMORY_CAP 0 1meg
 igm DET 0 dc 0
 vcurrent_value IDV 0 {background+signal}
 xsetting SET VDD skim_setting target={background/2}
@@ -74,7 +88,9 @@ print memory_gm
 alter igm dc = 0
 
 * integrate: memory held, keep-alive and return on, signal present
+* The shot branch is turned off here, because the estimate counts it as sampled only.
 setplot op1
+alter fshot gain = 0
 alter vl_mem dc = 0
 alter vl_dump dc = vddd_level
 alter vl_sub dc = vddd_level
@@ -99,11 +115,13 @@ op
 let follower_out_high = v(out)
 print follower_out_high
 
-* nominal capacitances, the 10 us window, and the delay from h9 to mid-integration
+* capacitances at this corner, the 10 us window, and the delay from h9 to mid-integration
+* VINT integrates on the four Cint capacitors and the hold capacitor, because SMP is
+* closed from h11. Wiring is left out, which makes every term slightly larger.
 let window_s = 10u
-let cint_f = 3.3p
-let chold_f = 0.3p
-let cmem_f = 1p
+let chold_f = @c.xdut.xintegrator.xchold.c1[c]
+let cint_f = @c.xdut.xintegrator.xcint1.c1[c] + @c.xdut.xintegrator.xcint2.c1[c] + @c.xdut.xintegrator.xcint3.c1[c] + @c.xdut.xintegrator.xcint4.c1[c] + chold_f
+let cmem_f = @c.xmemory_cap.c1[c]
 let hold_delay_s = 6.5u
 print window_s cint_f chold_f cmem_f hold_delay_s
 .endc

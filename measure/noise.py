@@ -47,21 +47,29 @@ def read_spectrum(path):
     return frequency, density
 
 
-# Groups of the sampled term, first match wins; the instance path follows "onoise." or "onoise_"
-CONTRIBUTORS = (
-    ("pair", re.compile(r"\.xamplifier\.xpin(ref|xin)\.")),
-    ("sinks", re.compile(r"\.xamplifier\.x(nsink|ncascbias|psinkbias)")),
-    ("amplifier_other", re.compile(r"\.xamplifier\.")),
-    ("min", re.compile(r"\.xinput\.xmin\.")),
-    ("mirror", re.compile(r"\.xmirror\.")),
+# Blocks of the sampled term, first match wins; names follow "onoise." or "onoise_"
+BLOCKS = (
+    ("bias", re.compile(r"\.xdut\.x(bias|filter)\.")),
+    ("amplifier", re.compile(r"\.xdut\.xamplifier\.")),
+    ("skim", re.compile(r"\.xdut\.xskim\.")),
+    ("min", re.compile(r"\.xdut\.xinput\.xmin\.")),
+    ("input", re.compile(r"\.xdut\.xinput\.")),
+    ("mirror", re.compile(r"\.xdut\.xmirror\.")),
+    ("memory", re.compile(r"\.xdut\.xmemory\.")),
+    ("return", re.compile(r"\.xdut\.xreturn\.")),
+    ("integrator", re.compile(r"\.xdut\.x(integrator|shift)")),
+    ("shunt", re.compile(r"^onoise_rdetector$")),
 )
+
+# The bench's shot-noise branch, kept out of every block
+SHOT = "onoise_rshot"
 
 
 def contributor(name):
-    for group, pattern in CONTRIBUTORS:
+    for group, pattern in BLOCKS:
         if pattern.search(name):
             return group
-    return "rest"
+    return "bench"
 
 
 def read_device_spectra(path):
@@ -116,10 +124,12 @@ def read_device_spectra(path):
 
 
 def contributor_variances(frequency, totals, weight):
-    """Held variance of each contributor group, from device densities weighted by the high-pass."""
-    variances = {group: 0.0 for group, _ in CONTRIBUTORS}
-    variances["rest"] = 0.0
+    """Held variance of each block, from device densities weighted by the high-pass."""
+    variances = {group: 0.0 for group, _ in BLOCKS}
+    variances["bench"] = 0.0
     for name, density in totals.items():
+        if name == SHOT:
+            continue
         variances[contributor(name)] += band_variance(frequency, density * np.sqrt(weight))
     return variances
 
@@ -203,24 +213,34 @@ def estimate(folder):
     frequency, gate = read_spectrum(folder / "memorise.txt")
     weight = correlated_highpass(frequency, need(values, "hold_delay_s"))
     held_variance = band_variance(frequency, gate * np.sqrt(weight))
+
+    # take the background's shot noise out of the memorise spectrum
+    device_frequency, totals = read_device_spectra(folder / "memorise_devices.txt")
+    if len(device_frequency) != len(frequency) or not np.allclose(device_frequency, frequency, rtol=1e-6):
+        raise NoiseInputError("memorise_devices.txt and memorise.txt hold different frequencies")
+    if SHOT not in totals:
+        raise NoiseInputError(f"memorise_devices.txt holds no {SHOT} column, so the shot term cannot be split off")
+    shot_variance = band_variance(frequency, totals[SHOT] * np.sqrt(weight))
+    if shot_variance > 1.02 * held_variance:
+        raise NoiseInputError("the shot branch carries more than the whole memorise spectrum")
+    held_variance = max(held_variance - shot_variance, 0.0)
+
     memory_ktc = ktc_variance(memory_cap, kelvin)
     gate_variance = held_variance + memory_ktc
     sampled = held_error_voltage(gate_variance, memory_gm, 5.0, window, integration_cap)
 
-    # split the sampled term by the devices that make it
-    device_frequency, totals = read_device_spectra(folder / "memorise_devices.txt")
-    if len(device_frequency) != len(frequency) or not np.allclose(device_frequency, frequency, rtol=1e-6):
-        raise NoiseInputError("memorise_devices.txt and memorise.txt hold different frequencies")
+    # split the sampled term by block
     parts = contributor_variances(frequency, totals, weight)
     named = sum(parts.values())
     if named > 1.02 * held_variance:
         raise NoiseInputError(f"the device spectra add up to {named / held_variance:.3g} times the memorise spectrum")
-    parts["rest"] += max(held_variance - named, 0.0)
+    parts["rest"] = max(held_variance - named, 0.0)
     parts["ktc"] = memory_ktc
     shares = {
         f"sampled_{group}": held_error_voltage(variance, memory_gm, 5.0, window, integration_cap) * follower_gain
         for group, variance in parts.items()
     }
+    shot = held_error_voltage(shot_variance, memory_gm, 5.0, window, integration_cap) * follower_gain
 
     frequency, follower = read_spectrum(folder / "follower.txt")
     buffer = math.sqrt(band_variance(frequency, follower))
@@ -233,6 +253,8 @@ def estimate(folder):
         "follower": buffer,
     }
     terms["output"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    terms["sampled_shot"] = shot
+    terms["output_with_shot"] = math.hypot(terms["output"], shot)
     terms.update(shares)
     return terms
 
@@ -249,7 +271,7 @@ def main(argv=None):
         print(f"error: noise estimate: {error}", file=sys.stderr)
         return 2
     for name, value in terms.items():
-        label = "output_mv" if name == "output" else f"term_{name}_mv"
+        label = f"{name}_mv" if name.startswith("output") else f"term_{name}_mv"
         print(f"{label} = {value * 1e3:.6g}")
     return 0
 

@@ -45,6 +45,10 @@ SINK = "onoise.m.xdut.xamplifier.xnsinkl.msky130_fd_pr__nfet_g5v0d10v5"
 MIN = "onoise.m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5"
 SWITCH = "onoise.m.xdut.xmemory.xsn.msky130_fd_pr__nfet_g5v0d10v5"
 RESISTOR = "onoise_r.xdut.xbias.xrcore.rbody"
+FILTER = "onoise_r.xdut.xfilter.xrfilter.rbody"
+SHUNT = "onoise_rdetector"
+BENCH = "onoise_rref_source"
+SHOT = "onoise_rshot"
 
 
 def write_devices(path, frequency, columns):
@@ -57,17 +61,18 @@ def write_devices(path, frequency, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def make_run(folder, temperature="27", devices=None):
+def make_run(folder, temperature="27", devices=None, cint="3.300000e-12", cmem="1.000000e-12"):
     frequency = np.logspace(1, 9, 801)
     write_spectrum(folder / "integrate.txt", frequency, np.full_like(frequency, 1e-14))
-    devices = devices or {MIN: np.zeros_like(frequency)}
+    devices = dict(devices or {MIN: np.zeros_like(frequency)})
+    devices.setdefault(SHOT, np.zeros_like(frequency))
     write_devices(folder / "memorise_devices.txt", frequency, devices)
     gate = np.sqrt(sum(density ** 2 for name, density in devices.items()
                        if not name.endswith((".1overf", ".id", "_thermal", "_1overf")) and np.all(np.isfinite(density))))
     write_spectrum(folder / "memorise.txt", frequency, gate)
     write_spectrum(folder / "follower.txt", frequency, np.zeros_like(frequency))
     (folder / "run.log").write_text(
-        "window_s = 1.000000e-05\ncint_f = 3.300000e-12\nchold_f = 3.000000e-13\ncmem_f = 1.000000e-12\n"
+        f"window_s = 1.000000e-05\ncint_f = {cint}\nchold_f = 3.000000e-13\ncmem_f = {cmem}\n"
         f"memory_gm = 1.000000e-05\nhold_delay_s = 6.5e-06\nfollower_out_low = 2.0\nfollower_out_high = 2.1\ntemp_c = {temperature}\n")
 
 
@@ -151,7 +156,7 @@ def test_white_gate_noise_above_the_corner_is_held(tmp_path):
     frequency = np.logspace(1, 8, 2001)
     make_run(tmp_path)
     write_spectrum(tmp_path / "memorise.txt", frequency, np.full_like(frequency, 1e-9))
-    write_devices(tmp_path / "memorise_devices.txt", frequency, {MIN: np.full_like(frequency, 1e-9)})
+    write_devices(tmp_path / "memorise_devices.txt", frequency, {MIN: np.full_like(frequency, 1e-9), SHOT: np.zeros_like(frequency)})
     terms = noise.estimate(tmp_path)
     corner = 1 / (2 * math.pi * 6.5e-6)
     variance = 1e-18 * (1e8 - corner * math.atan(1e8 / corner)) + noise.ktc_variance(1e-12, 300.15)
@@ -169,7 +174,7 @@ def sampled_volts(variance):
     return math.sqrt(variance) * 1e-5 / 5 * 10e-6 / 3.3e-12
 
 
-def test_split_names_each_contributor(tmp_path):
+def test_split_names_each_block(tmp_path):
     frequency = np.logspace(1, 9, 801)
     white = np.ones_like(frequency)
     devices = {
@@ -180,19 +185,56 @@ def test_split_names_each_contributor(tmp_path):
         MIN: 2e-9 * white,
         RESISTOR: 1e-9 * white,
         RESISTOR + "_thermal": 1e-9 * white,
+        FILTER: 2e-9 * white,
+        SHUNT: 6e-9 * white,
+        BENCH: 0.5e-9 * white,
         SWITCH: np.full_like(frequency, np.nan),
     }
     make_run(tmp_path, devices=devices)
     terms = noise.estimate(tmp_path)
     print("split:", {name: f"{value * 1e3:.4g} mV" for name, value in terms.items() if name.startswith("sampled")})
-    assert terms["sampled_pair"] == pytest.approx(sampled_volts(held_white(3e-9)), rel=0.01)
-    assert terms["sampled_sinks"] == pytest.approx(sampled_volts(held_white(4e-9)), rel=0.01)
+    assert terms["sampled_amplifier"] == pytest.approx(sampled_volts(held_white(5e-9)), rel=0.01)
     assert terms["sampled_min"] == pytest.approx(sampled_volts(held_white(2e-9)), rel=0.01)
-    assert terms["sampled_rest"] == pytest.approx(sampled_volts(held_white(1e-9)), rel=0.01)
+    assert terms["sampled_bias"] == pytest.approx(sampled_volts(held_white(math.sqrt(5) * 1e-9)), rel=0.01)
+    assert terms["sampled_shunt"] == pytest.approx(sampled_volts(held_white(6e-9)), rel=0.01)
+    assert terms["sampled_bench"] == pytest.approx(sampled_volts(held_white(0.5e-9)), rel=0.01)
+    assert terms["sampled_rest"] == pytest.approx(0, abs=1e-9)
     assert terms["sampled_mirror"] == 0
     assert terms["sampled_ktc"] == pytest.approx(sampled_volts(noise.ktc_variance(1e-12, 300.15)), rel=1e-6)
-    shares = [value for name, value in terms.items() if name.startswith("sampled_")]
+    shares = [value for name, value in terms.items() if name.startswith("sampled_") and name != "sampled_shot"]
     assert math.sqrt(sum(value ** 2 for value in shares)) == pytest.approx(terms["sampled"], rel=1e-3)
+
+
+def test_shot_noise_is_its_own_term(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    white = np.ones_like(frequency)
+    make_run(tmp_path, devices={MIN: 2e-9 * white, SHOT: 4e-9 * white})
+    terms = noise.estimate(tmp_path)
+    print("shot:", f"{terms['sampled_shot'] * 1e3:.4g} mV", "sampled:", f"{terms['sampled'] * 1e3:.4g} mV")
+    assert terms["sampled_shot"] == pytest.approx(sampled_volts(held_white(4e-9)), rel=0.01)
+    gate = held_white(2e-9) + noise.ktc_variance(1e-12, 300.15)
+    assert terms["sampled"] == pytest.approx(sampled_volts(gate), rel=0.01)
+    assert terms["output_with_shot"] == pytest.approx(math.hypot(terms["output"], terms["sampled_shot"]), rel=1e-9)
+    assert terms["output_with_shot"] > terms["output"]
+
+
+def test_missing_shot_column_fails(tmp_path):
+    make_run(tmp_path)
+    frequency = np.logspace(1, 9, 801)
+    write_devices(tmp_path / "memorise_devices.txt", frequency, {MIN: np.zeros_like(frequency)})
+    with pytest.raises(noise.NoiseInputError, match="onoise_rshot"):
+        noise.estimate(tmp_path)
+
+
+def test_capacitances_come_from_the_log(tmp_path):
+    nominal, low = tmp_path / "nominal", tmp_path / "low"
+    nominal.mkdir()
+    low.mkdir()
+    make_run(nominal)
+    make_run(low, cint="1.650000e-12", cmem="2.500000e-13")
+    reference, halved = noise.estimate(nominal), noise.estimate(low)
+    assert halved["integrated"] == pytest.approx(2 * reference["integrated"], rel=1e-6)
+    assert halved["sampled_ktc"] == pytest.approx(4 * reference["sampled_ktc"], rel=1e-6)
 
 
 def test_split_puts_unnamed_noise_in_the_rest(tmp_path):
@@ -200,7 +242,7 @@ def test_split_puts_unnamed_noise_in_the_rest(tmp_path):
     make_run(tmp_path, devices={SINK: np.full_like(frequency, 4e-9)})
     write_spectrum(tmp_path / "memorise.txt", frequency, np.full_like(frequency, 5e-9))
     terms = noise.estimate(tmp_path)
-    assert terms["sampled_sinks"] == pytest.approx(sampled_volts(held_white(4e-9)), rel=0.01)
+    assert terms["sampled_amplifier"] == pytest.approx(sampled_volts(held_white(4e-9)), rel=0.01)
     assert terms["sampled_rest"] == pytest.approx(sampled_volts(held_white(3e-9)), rel=0.01)
 
 
@@ -236,17 +278,22 @@ def test_garbled_device_spectra_fail(tmp_path):
 def test_device_spectra_on_other_frequencies_fail(tmp_path):
     make_run(tmp_path)
     frequency = np.logspace(1, 8, 801)
-    write_devices(tmp_path / "memorise_devices.txt", frequency, {MIN: np.zeros_like(frequency)})
+    write_devices(tmp_path / "memorise_devices.txt", frequency, {MIN: np.zeros_like(frequency), SHOT: np.zeros_like(frequency)})
     with pytest.raises(noise.NoiseInputError, match="different frequencies"):
         noise.estimate(tmp_path)
 
 
-def test_contributors_follow_the_instance_paths():
-    assert noise.contributor("onoise.m.xdut.xamplifier.xpinref.msky130_fd_pr__pfet_g5v0d10v5") == "pair"
-    assert noise.contributor("onoise.m.xdut.xamplifier.xnsinkbias.msky130_fd_pr__nfet_g5v0d10v5") == "sinks"
-    assert noise.contributor("onoise.m.xdut.xamplifier.xploadl.msky130_fd_pr__pfet_g5v0d10v5") == "amplifier_other"
-    assert noise.contributor("onoise_r.xdut.xamplifier.xrzero.rbody") == "amplifier_other"
+def test_blocks_follow_the_instance_paths():
+    assert noise.contributor("onoise.m.xdut.xamplifier.xpinref.msky130_fd_pr__pfet_g5v0d10v5") == "amplifier"
+    assert noise.contributor("onoise_r.xdut.xamplifier.xrzero.rbody") == "amplifier"
+    assert noise.contributor("onoise.m.xdut.xbias.xncore1.msky130_fd_pr__nfet_g5v0d10v5") == "bias"
+    assert noise.contributor("onoise_r.xdut.xfilter.xrfilter.rbody") == "bias"
     assert noise.contributor("onoise.m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5") == "min"
-    assert noise.contributor("onoise.m.xdut.xinput.xminus.msky130_fd_pr__nfet_g5v0d10v5") == "rest"
+    assert noise.contributor("onoise.m.xdut.xinput.xminus.msky130_fd_pr__nfet_g5v0d10v5") == "input"
     assert noise.contributor("onoise.m.xdut.xmirror.xm3.msky130_fd_pr__pfet_g5v0d10v5") == "mirror"
-    assert noise.contributor("onoise_rdetector") == "rest"
+    assert noise.contributor("onoise.m.xdut.xskim.xpout.msky130_fd_pr__pfet_g5v0d10v5") == "skim"
+    assert noise.contributor("onoise.m.xdut.xmemory.x21.msky130_fd_pr__nfet_g5v0d10v5") == "memory"
+    assert noise.contributor("onoise.m.xdut.xreturn.x14.msky130_fd_pr__pfet_g5v0d10v5") == "return"
+    assert noise.contributor("onoise_rdetector") == "shunt"
+    assert noise.contributor("onoise_rdetector_return") == "bench"
+    assert noise.contributor("onoise.m.xsetting.xreplica.xpout.msky130_fd_pr__pfet_g5v0d10v5") == "bench"
