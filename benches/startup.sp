@@ -20,7 +20,7 @@ vtiming TIMING 0 {t_enable}
 
 .control
 set num_threads=1
-save v(timing) v(vdd) v(xdut.xbias.src) v(xdut.nb) v(xdut.nc) v(xdut.pb) v(xdut.pc)
+save v(timing) v(vdd) v(xdut.xbias.src) v(xdut.nb) v(xdut.nc) v(xdut.pb) v(xdut.pc) v(xdut.pbf)
 save v(xdut.xmemory.vc) v(xdut.xmemory.vs) v(xdut.xmemory.n2) v(xdut.xmemory.p1)
 save v(xdut.xamplifier.pd) v(xdut.xamplifier.pdmid) v(xdut.xamplifier.floor)
 save v(xdut.xmirror.g) v(xdut.xmirror.vc) v(xdut.xreturn.g)
@@ -31,15 +31,16 @@ let enable_s = v(timing)[0]
 let stop_s = time[length(time) - 1]
 
 * every node that a block biases for itself, then the mirrors' gate lines
+* PBF is PB behind the cmi_mirror filter, the slowest bias line by design.
 * The bias core is read as the drop on its resistor. Nodes that bias PMOS
 * devices are counted from VDD, so 2 % is 2 % of their source-gate voltage.
 * The gate lines of cmi_mirror and mirror_1to5 carry the detector current, not a
 * bias, so they are timed apart as signal_settle_us; the frame benches show when
 * the first frame is valid.
-set nodes = ( xdut.xbias.src xdut.nb xdut.nc xdut.pb xdut.pc xdut.xmemory.vc xdut.xmemory.vs xdut.xmemory.n2 xdut.xmemory.p1 xdut.xamplifier.pd xdut.xamplifier.pdmid xdut.xamplifier.floor xdut.xmirror.g xdut.xmirror.vc xdut.xreturn.g )
-set labels = ( core nb nc pb pc memory_vc memory_vs memory_n2 memory_p1 amplifier_pd amplifier_pdmid amplifier_floor mirror_g mirror_vc return_g )
-set from_vdd = ( 0 0 0 1 1 0 0 0 1 1 1 0 1 1 1 )
-set signal_line = ( 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 )
+set nodes = ( xdut.xbias.src xdut.nb xdut.nc xdut.pb xdut.pc xdut.pbf xdut.xmemory.vc xdut.xmemory.vs xdut.xmemory.n2 xdut.xmemory.p1 xdut.xamplifier.pd xdut.xamplifier.pdmid xdut.xamplifier.floor xdut.xmirror.g xdut.xmirror.vc xdut.xreturn.g )
+set labels = ( core nb nc pb pc pbf memory_vc memory_vs memory_n2 memory_p1 amplifier_pd amplifier_pdmid amplifier_floor mirror_g mirror_vc return_g )
+set from_vdd = ( 0 0 0 1 1 1 0 0 0 1 1 1 0 1 1 1 )
+set signal_line = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 )
 
 * time each node into 2 % of its final value
 * The final value is the mean of the last 5 us. A node whose mean over the 5 us
@@ -50,7 +51,7 @@ let earlier_from = stop_s - 10u
 let settle_us = 0
 let signal_settle_us = 0
 let index = 1
-while index <= 15
+while index <= 16
   set node = $nodes[$&index]
   set label = $labels[$&index]
   set vdd_side = $from_vdd[$&index]

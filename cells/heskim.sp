@@ -13,11 +13,12 @@ xshift_tsel L_TSEL TSEL5 TSELB5 VDDD VDD VSS level_shifter
 
 * reference
 xbias EN5 ENB5 NB NC PB PC VDD VSS bias
+xfilter PB PBF NB VDD VSS bias_filter
 
 * input stage
 xamplifier VREF XIN NG NB NC PB PC VDD VSS cmi_amplifier
 xinput DET TESTIN XIN ND NG VREF KA5 KAB5 TSEL5 TSELB5 NB NC VDD VSS cmi_input
-xmirror ND ND VINT X5 PB VDD VSS cmi_mirror
+xmirror ND ND VINT X5 PBF VDD VSS cmi_mirror
 xskim VSKIM XIN VDD VSS skim
 
 * background memory
@@ -38,4 +39,5 @@ cwire_nb NB VSS 30f $ bias nets reach every block
 cwire_nc NC VSS 30f
 cwire_pb PB VSS 30f
 cwire_pc PC VSS 30f
+cwire_pbf PBF VSS 20f $ filtered line to cmi_mirror alone
 .ends heskim
