@@ -552,3 +552,233 @@ whole-channel decks from residual.inc and did not set it, so ngspice stopped wit
 signoff/heskim.toml model --corner tt`` on commit ee45f69). Its channel decks now set
 calibrated=1, and the same run printed an agreement of 0.561 and an FPN reduction of 8.23.
 
+
+Noise bench converted with nominal capacitors
+---------------------------------------------
+
+The noise bench turned the held current into volts with 3.3 pF, 0.3 pF and 1 pF typed in,
+so at ff_hot, where the kit's MIM is about 12 % low, it printed 1.47 mV against the 1.5 mV
+limit. The bench now reads the four Cint capacitors and the hold capacitor as [c] of their
+model at the run's corner. The memory's drawn cell renumbers its devices on extraction, so
+the bench carries one kit capacitor of the memory's drawn size (22.4 um square) and reads
+that. Wiring is left out, which makes every term slightly larger. On the circuit of commit
+56316e9 (``sim noise`` at the five corners, with the bench of commit b295574) the row then
+read 1.283, 0.995, 1.674, 1.178 and 1.372 mV at tt, ss_cold, ff_hot, sf_cold and fs_cold,
+so it was missed at ff_hot. The capacitances printed at ff_hot were 2.903 pF on VINT and
+0.898 pF for the memory.
+
+Bias noise through the cmi_mirror follower
+------------------------------------------
+
+At ff_hot the bias block made 1.20 of the 1.62 mV of sampled noise (run above). A scratch
+copy of that deck gave each block its own bias instance, which showed the path: 1.10 mV came
+through the PB input of cmi_mirror, 0.12 mV through the amplifier, 0.03 mV through the 1:5
+trickle and nothing through the input stage (nominal capacitors, same spectra). PB sets the
+current of the PMOS follower that drives the unit gates of cmi_mirror. The gate-drive loop
+corrects slow changes of that current, so the bias noise at the memory gate rises with
+frequency (3 nV/rtHz at 1 kHz, 300 nV/rtHz at 316 kHz) and half of its variance lies above
+700 kHz, inside the memory's band.
+
+cmi_mirror now takes PBF, PB behind a low-pass in a cell of its own (bias_filter): 250 kOhm
+of res_high_po and 7 pF of MIM returned to VDD, so the follower's source-gate voltage stays
+put while the supply moves. At a fixed time constant a smaller resistor on a larger capacitor
+is quieter. PB carries only 1 uA, which needs about 10 us to bring 7 pF down from VDD after
+enable. A clamp takes that charge to VSS while PBF sits above the level of PB. Its gate
+follows a small copy of PB that the filter does not load, one diode lower, and that diode has
+its own well, so the clamp's body effect leaves it off once PBF has arrived. A clamp that
+still conducts passes the unfiltered copy onto PBF. Attempts, each with ``sim noise ff_hot``
+and ``sim startup`` at tt and ss_cold on the working tree between commits b295574 and
+8c57e3c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - noise at ff_hot (mV)
+     - PBF settled, tt and ss_cold (us)
+   * - 200 kOhm, 6 pF, no clamp
+     - 1.239
+     - 8.7 and 13.2, missed
+   * - 400 kOhm, 3 pF, no clamp
+     - 1.265
+     - 6.3 and 9.5 (amplifier floor 10.6), missed
+   * - 600 kOhm, 2 pF, no clamp
+     - 1.282
+     - 5.9 and 8.5 (9.3)
+   * - 200 kOhm, 6 pF, clamp referred to PB itself
+     - 1.250
+     - 6.4 and 10.1, missed, because the resistor held PB up
+   * - 200 kOhm, 6 pF, clamp on a copy of PB, diode in the common well
+     - 1.263
+     - 3.7 and 4.8, but the clamp still conducted and passed 0.21 mV of bias noise
+   * - 200 kOhm, 6 pF, clamp on a copy, diode in its own well
+     - 1.240
+     - 4.1 and 6.3
+   * - 300 kOhm, 8 pF, same clamp
+     - 1.203
+     - 7.1 and 10.2, missed
+   * - 250 kOhm, 7 pF, same clamp (taken)
+     - 1.216
+     - 5.5 and 8.1
+
+With the filter taken (commit 8c57e3c, ``sim noise`` at the five corners) the row reads
+0.989, 0.809, 1.216, 0.991 and 1.017 mV, and the bias block's share at ff_hot fell from 1.20
+to 0.34 mV. ff_hot stays 16 uV above the 1.2 mV that was aimed at. What remains is spread
+over every block of the input path (ff_hot, mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplifier
+     - skim
+     - mirror
+     - shunt
+     - MIN
+     - bias
+     - memory
+     - memory kT/C
+     - return
+   * - 0.60
+     - 0.45
+     - 0.42
+     - 0.38
+     - 0.36
+     - 0.34
+     - 0.30
+     - 0.28
+     - 0.13
+
+The memorise path was not band-limited further. The memory's own pole (gm over its 1 pF,
+about 0.9 MHz at 500 nA) sets the band, and a larger capacitance on the memory gate or on
+X5 would slow the first frames at 100 nA, which already need two frames to settle.
+
+Start-up after the filter (``sim startup`` at the five corners, commit 8c57e3c): 5.46,
+8.25, 3.49, 6.37 and 5.18 us at tt, ss_cold, ff_hot, sf_cold and fs_cold, against 3.59 and
+6.50 us at tt and ss_cold before. At ss_cold PBF settles at 8.15 us and the amplifier's
+FLOOR at 8.25 us, because PB itself now needs 4.1 us while the filter draws on it. A line of
+16 channels adds 16 follower gates (about 1 pF) to PBF, so its time constant grows from 1.75
+to about 2 us and the clamp has 15 % more charge to take. For the line, lower the resistor
+to about 220 kOhm to keep the product. The larger problem there is PB itself (16 amplifier
+tails), which the line's bias must drive on its own.
+
+Background shot noise
+---------------------
+
+The detector source in the noise bench is noiseless, so the shot noise of the background,
+which the memory samples and holds through integration, was in no term. The bench now puts
+2qI on DET from a resistor of 2kT/(qI), held at its own 300.15 K and shorted by a zero
+source, whose current a current-controlled source copies onto DET without loading it. The
+post script takes its share out of the memorise spectrum and prints it as
+term_sampled_shot_mv, and prints output_with_shot_mv beside output_mv. At 500 nA it reads
+1.005, 0.858, 1.167, 1.041 and 1.057 mV at the five corners (commit 8c57e3c), so the output
+with it is 1.410, 1.179, 1.686, 1.437 and 1.466 mV. This is the detector's own noise and
+the row leaves it out, but a system budget must carry it.
+
+Supply ripple near the memorise band
+------------------------------------
+
+The supply bench (benches/supply.sp) puts 10 mV of sine in series with VDD, with VSKIM
+following VDD, at 500 nA. The sequencer runs in the same process, so the steady reading
+comes from the same run: frames 0 to 2 see a clean supply, the ripple starts at h10 of
+frame 3, just after frame 2 is read, and frames 3 to 5 are compared with frame 2. With the
+ripple at 0 V frames 3 to 5 stay within 0.021 mV of frame 2 (``signoff sim
+signoff/heskim.toml supply --corner tt --at ripple=0``). Frame 3 carries the ripple in
+integration only, and frames 4 and 5 sample it in memorise at two phases. Runs of six
+rippled frames at 0.8, 1.1 and 1.2 MHz at tt found their largest change in frame 4 (14.2,
+12.7 and 13.0 mV), so three rippled frames are kept. One run takes 31 s of CPU at tt.
+Note that at 1, 2 and 3 MHz the ripple is a whole number of cycles in a frame, so every
+frame samples the same phase.
+
+The sweep is run outside CI, one command for each corner::
+
+    for f in 10k 30k 100k 300k 600k 1meg 1.37meg 2meg 3meg; do
+      signoff sim signoff/heskim.toml supply --corner tt --at ripple_frequency=$f \
+        --out build/signoff/supply_tt_$f
+    done
+
+Largest change of a frame's reading (mV), on the circuit of commit 56316e9 and on commit
+e9561e4, both with the bench of commit e9561e4 (a blank was not run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - 56316e9, tt
+     - 56316e9, ff_hot
+     - e9561e4, tt
+     - e9561e4, ff_hot
+   * - 10 kHz
+     - 0.20
+     -
+     - 0.21
+     - 0.44
+   * - 30 kHz
+     - 0.57
+     -
+     - 0.58
+     - 0.64
+   * - 100 kHz
+     - 2.90
+     - 2.75
+     - 2.83
+     - 2.75
+   * - 300 kHz
+     - 1.90
+     -
+     - 5.11
+     - 4.48
+   * - 600 kHz
+     - 5.28
+     -
+     - 12.5
+     - 12.2
+   * - 1 MHz
+     - 8.94
+     - 7.45
+     - 13.9
+     - 15.6
+   * - 1.37 MHz
+     - 10.3
+     -
+     - 13.0
+     - 14.6
+   * - 2 MHz
+     - 2.90
+     -
+     - 5.24
+     - 5.66
+   * - 3 MHz
+     - 3.66
+     -
+     - 3.23
+     - 3.34
+
+The entry was found with an AC analysis of the memorise operating point (a scratch copy of
+the ff_hot noise deck with 1 V of AC on VDD), in which every device that touches VDD was
+fed the ripple alone in turn, so the shares add up to the whole. The memory gate moves by
+0.25 V for each volt on VDD at 1 MHz and by 0.047 V at 100 kHz. The largest share comes from
+cmi_mirror. Its gate line G is driven from ND by a follower to VSS, and the loop's dominant
+capacitor on ND returns to VSS, so above the loop's band G stays put against ground while
+the units' sources move with VDD, and x5 carries the ripple five times over. In the circuit
+of commit 56316e9 PB lagged VDD by about 7 % at 1 MHz (its wiring returns to VSS), which
+moved the follower's current against that error and cancelled part of it. PBF now follows
+VDD, so that accidental cancellation is gone, and the sweep grew near 1 MHz. Smaller shares
+enter at XIN: the skim's output device has about 45 fF from its drain to its well at VDD
+(28 nA/V at 100 kHz), and the amplifier lets NG, and so XIN, move at 1 MHz.
+
+Attempts, each a rerun of the supply deck at tt that signoff wrote on commit e9561e4, with
+the change made in the rerun's netlist:
+
+#. PBF filtered with its capacitor returned to VDD (commit 8c57e3c, above): 2.83 mV at
+   100 kHz and 13.9 mV at 1 MHz, against 2.90 and 8.94 mV before.
+#. PB and PC decoupled to VDD with 2 pF each: 3.01 and 11.7 mV at 100 kHz and 1.37 MHz,
+   and frame 1 moved by 256 mV, because PB then starts too slowly. Not taken.
+#. The skim's output device narrowed from 80 um to 8 um, which cuts its drain capacitance
+   tenfold: no gain in the frames (with the cmi_mirror change below, 0.59 and 2.69 mV
+   against 0.57 and 2.52 mV). Not taken.
+
+The capacitor on ND returned to VDD, a change inside cmi_mirror, gave 0.87 and 3.89 mV at
+100 kHz and 1.37 MHz with the filtered PBF, and 0.88, 3.13 and 1.98 mV at 100 kHz, 1.37 MHz
+and 3 MHz with the plain PB. With it, decoupling PB and PC gave 0.57 and 2.52 mV. The
+supply rejection row is therefore open. It needs the cmi_mirror change first, and about a
+further factor of three near 1 MHz, where the amplifier and the PB line then lead.
