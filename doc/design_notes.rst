@@ -617,7 +617,10 @@ and ``sim startup`` at tt and ss_cold on the working tree between commits b29557
    * - 300 kOhm, 8 pF, same clamp
      - 1.203
      - 7.1 and 10.2, missed
-   * - 250 kOhm, 7 pF, same clamp (taken)
+   * - 300 kOhm, 8 pF, clamp diode 2 um wide, so the clamp works closer to PB
+     - 1.205
+     - 6.5 and 9.6, too close to the row
+   * - 250 kOhm, 7 pF, clamp diode 10 um wide (taken)
      - 1.216
      - 5.5 and 8.1
 
@@ -660,6 +663,10 @@ FLOOR at 8.25 us, because PB itself now needs 4.1 us while the filter draws on i
 to about 2 us and the clamp has 15 % more charge to take. For the line, lower the resistor
 to about 220 kOhm to keep the product. The larger problem there is PB itself (16 amplifier
 tails), which the line's bias must drive on its own.
+
+The model bench's memorise block still wires PB to cmi_mirror as the channel did before,
+while its channel frames now carry the filter, so its agreement at tt moved from 0.561 to
+0.643 (``sim model tt``, commit 8c57e3c with the bias filter added to the bench's cells).
 
 Background shot noise
 ---------------------
