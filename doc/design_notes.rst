@@ -666,7 +666,7 @@ tails), which the line's bias must drive on its own.
 
 The model bench's memorise block still wires PB to cmi_mirror as the channel did before,
 while its channel frames now carry the filter, so its agreement at tt moved from 0.561 to
-0.643 (``sim model tt``, commit 8c57e3c with the bias filter added to the bench's cells).
+0.643 (``sim model tt`` on commit 62f9a6a; 0.388 at ff_hot).
 
 Background shot noise
 ---------------------
