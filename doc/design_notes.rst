@@ -574,43 +574,6 @@ tt and ff_hot, to find frames and transient time that its figures do not use (``
 on commit f4716f3 against commit 34eb111). The frames of the frame, recovery and power
 benches are cut as follows, and every other frame turned out to be needed.
 
-Noise bench converted with nominal capacitors
----------------------------------------------
-
-The noise bench turned the held current into volts with 3.3 pF, 0.3 pF and 1 pF typed in,
-so at ff_hot, where the kit's MIM is about 12 % low, it printed 1.47 mV against the 1.5 mV
-limit. The bench now reads the four Cint capacitors and the hold capacitor as [c] of their
-model at the run's corner. The memory's drawn cell renumbers its devices on extraction, so
-the bench carries one kit capacitor of the memory's drawn size (22.4 um square) and reads
-that. Wiring is left out, which makes every term slightly larger. On the circuit of commit
-56316e9 (``sim noise`` at the five corners, with the bench of commit b295574) the row then
-read 1.283, 0.995, 1.674, 1.178 and 1.372 mV at tt, ss_cold, ff_hot, sf_cold and fs_cold,
-so it was missed at ff_hot. The capacitances printed at ff_hot were 2.903 pF on VINT and
-0.898 pF for the memory.
-
-Bias noise through the cmi_mirror follower
-------------------------------------------
-
-At ff_hot the bias block made 1.20 of the 1.62 mV of sampled noise (run above). A scratch
-copy of that deck gave each block its own bias instance, which showed the path: 1.10 mV came
-through the PB input of cmi_mirror, 0.12 mV through the amplifier, 0.03 mV through the 1:5
-trickle and nothing through the input stage (nominal capacitors, same spectra). PB sets the
-current of the PMOS follower that drives the unit gates of cmi_mirror. The gate-drive loop
-corrects slow changes of that current, so the bias noise at the memory gate rises with
-frequency (3 nV/rtHz at 1 kHz, 300 nV/rtHz at 316 kHz) and half of its variance lies above
-700 kHz, inside the memory's band.
-
-cmi_mirror now takes PBF, PB behind a low-pass in a cell of its own (bias_filter): 250 kOhm
-of res_high_po and 7 pF of MIM returned to VDD, so the follower's source-gate voltage stays
-put while the supply moves. At a fixed time constant a smaller resistor on a larger capacitor
-is quieter. PB carries only 1 uA, which needs about 10 us to bring 7 pF down from VDD after
-enable. A clamp takes that charge to VSS while PBF sits above the level of PB. Its gate
-follows a small copy of PB that the filter does not load, one diode lower, and that diode has
-its own well, so the clamp's body effect leaves it off once PBF has arrived. A clamp that
-still conducts passes the unfiltered copy onto PBF. Attempts, each with ``sim noise ff_hot``
-and ``sim startup`` at tt and ss_cold on the working tree between commits b295574 and
-8c57e3c:
-
 .. list-table::
    :header-rows: 1
 
@@ -693,6 +656,47 @@ same benches; sigma from four samples).
 
 Every change is under a tenth of its limit, so the project's settings now keep trtol
 at 7. The CPU time of each bench before and after is in the user guide.
+
+
+Noise bench converted with nominal capacitors
+---------------------------------------------
+
+The noise bench turned the held current into volts with 3.3 pF, 0.3 pF and 1 pF typed in,
+so at ff_hot, where the kit's MIM is about 12 % low, it printed 1.47 mV against the 1.5 mV
+limit. The bench now reads the four Cint capacitors and the hold capacitor as [c] of their
+model at the run's corner. The memory's drawn cell renumbers its devices on extraction, so
+the bench carries one kit capacitor of the memory's drawn size (22.4 um square) and reads
+that. Wiring is left out, which makes every term slightly larger. On the circuit of commit
+56316e9 (``sim noise`` at the five corners, with the bench of commit b295574) the row then
+read 1.283, 0.995, 1.674, 1.178 and 1.372 mV at tt, ss_cold, ff_hot, sf_cold and fs_cold,
+so it was missed at ff_hot. The capacitances printed at ff_hot were 2.903 pF on VINT and
+0.898 pF for the memory.
+
+Bias noise through the cmi_mirror follower
+------------------------------------------
+
+At ff_hot the bias block made 1.20 of the 1.62 mV of sampled noise (run above). A scratch
+copy of that deck gave each block its own bias instance, which showed the path: 1.10 mV came
+through the PB input of cmi_mirror, 0.12 mV through the amplifier, 0.03 mV through the 1:5
+trickle and nothing through the input stage (nominal capacitors, same spectra). PB sets the
+current of the PMOS follower that drives the unit gates of cmi_mirror. The gate-drive loop
+corrects slow changes of that current, so the bias noise at the memory gate rises with
+frequency (3 nV/rtHz at 1 kHz, 300 nV/rtHz at 316 kHz) and half of its variance lies above
+700 kHz, inside the memory's band.
+
+cmi_mirror now takes PBF, PB behind a low-pass in a cell of its own (bias_filter): 250 kOhm
+of res_high_po and 7 pF of MIM returned to VDD, so the follower's source-gate voltage stays
+put while the supply moves. At a fixed time constant a smaller resistor on a larger capacitor
+is quieter. PB carries only 1 uA, which needs about 10 us to bring 7 pF down from VDD after
+enable. A clamp takes that charge to VSS while PBF sits above the level of PB. Its gate
+follows a small copy of PB that the filter does not load, one diode lower, and that diode has
+its own well, so the clamp's body effect leaves it off once PBF has arrived. A clamp that
+still conducts passes the unfiltered copy onto PBF. Attempts, each with ``sim noise ff_hot``
+and ``sim startup`` at tt and ss_cold on the working tree between commits b295574 and
+8c57e3c:
+
+.. list-table::
+   :header-rows: 1
 
    * - Filter
      - noise at ff_hot (mV)
