@@ -29,6 +29,7 @@ vcalibrated CALD 0 {calibrated}
 .control
 set num_threads=1
 save v(out) v(l_rst) v(l_smp) v(set) v(xdut.xin) v(xdut.ng) v(bgv) v(calv) v(calf) v(cald) v(xdut.vint) v(xdut.xintegrator.hold)
+save i(vref_source) @m.xdut.xamplifier.xnmincopy.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xskim.xpout.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xinput.xmin.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xinput.xnka4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xintegrator.xkau4.msky130_fd_pr__nfet_g5v0d10v5[id] v(xdut.xmemory.mg)
 
 run
@@ -106,6 +107,30 @@ let keepalive_copy_na = 1e9 * keepalive_copy_a
 let memory_gate_step_mv = 1000 * (memory_gate_after - memory_gate_before)
 print min_h9_na keepalive_sink_na keepalive_copy_na memory_gate_step_mv
 
+* split the residual of frame 2 into its terms
+* x1 is read at h9 in the bench's own VREF source, into which the closed reset
+* switch carries it, less the amplifier's floor replica, whose source also sits on
+* VREF. MIN then feeds the diode alone. Every integration term is an
+* average from RST opening to the sample, the window that the residual integrates.
+let t_end_2 = holds[2]
+let skim_current = abs(@m.xdut.xskim.xpout.msky130_fd_pr__pfet_g5v0d10v5[id])
+let x1_reset = abs(i(vref_source)) - abs(@m.xdut.xamplifier.xnmincopy.msky130_fd_pr__nfet_g5v0d10v5[id])
+meas tran x1_h9 find x1_reset at=$&before_h9
+meas tran skim_h9 find skim_current at=$&before_h9
+meas tran min_integrate avg min_current from=$&t_reset_2 to=$&t_end_2
+meas tran sink_integrate avg keepalive_sink from=$&t_reset_2 to=$&t_end_2
+meas tran copy_integrate avg keepalive_copy from=$&t_reset_2 to=$&t_end_2
+meas tran skim_integrate avg skim_current from=$&t_reset_2 to=$&t_end_2
+let x1_ratio_pct = 100 * (x1_h9 / min_h9 - 1)
+let keepalive_difference_na = 1e9 * (sink_integrate - copy_integrate)
+let x1_term_na = 1e9 * (x1_h9 / min_h9 - 1) * min_integrate
+let input_term_na = 1e9 * (min_integrate - sink_integrate)
+let skim_term_na = 1e9 * (skim_h9 - skim_integrate)
+let memory_chain_na = input_term_na - skim_term_na
+let return_memorise_na = 1e9 * (v(bgv)[0] - skim_h9 - min_h9)
+let min_integrate_na = 1e9 * min_integrate
+print x1_ratio_pct keepalive_difference_na x1_term_na input_term_na skim_term_na memory_chain_na return_memorise_na min_integrate_na
+
 let background_a = v(bgv)[0]
 
 * expected gain from the same run: follower gain times integration time over capacitance
@@ -167,6 +192,8 @@ let residual_na = 1e9 * swings[2] / gain_v_per_a
 let residual_pct = 100 * residual_na * 1e-9 / background_a
 let residual_ratio = ratios[2]
 print residual_na residual_pct residual_ratio
+let other_terms_na = residual_na - keepalive_difference_na - x1_term_na - input_term_na
+print other_terms_na
 if calibration_frame gt 3
   let residual_na = 1e9 * swings[3] / gain_v_per_a
   let residual_ratio = ratios[3]
