@@ -14,23 +14,30 @@ xfollow VSS SENSE VC VC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=
 xcnd ND VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, dominant pole of the gate-drive loop; more slows the loop at 50 nA, where the memorise window is short
 
 * diode side
-xm0 A0 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ 30 um2 a unit, 1% sigma and 0.5 V overdrive at 250 nA
+xm0a B0 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ 30 um2 a unit in two halves, 1% sigma and 0.5 V overdrive at 250 nA
+xm0b A0 G B0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ upper half, placed point-mirrored from the lower one
 xc0 ND VC A0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ 40x the unit W/L, so its Vsg sits below the unit's
 
 * x1 output
-xm1 A1 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm1a B1 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm1b A1 G B1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
 xc1 X1 VC A1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
 
 * x5 output
-xm2 A2 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm2a B2 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm2b A2 G B2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
 xc2 X5 VC A2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
-xm3 A3 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm3a B3 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm3b A3 G B3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
 xc3 X5 VC A3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
-xm4 A4 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm4a B4 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm4b A4 G B4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
 xc4 X5 VC A4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
-xm5 A5 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm5a B5 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm5b A5 G B5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
 xc5 X5 VC A5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
-xm6 A6 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=20 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm6a B6 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
+xm6b A6 G B6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ matched unit
 xc6 X5 VC A6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ matched cascode
 
 * wiring

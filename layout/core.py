@@ -375,21 +375,43 @@ def mirror_1to5():
 
 def cmi_mirror():
     d = Drawing("cmi_mirror")
-    unit_w, unit_l, row = 1.5, 20.0, 1.0
+    unit_w, unit_l = 1.5, 10.0
     columns = [3.5 + 2.1 * i for i in range(7)]
     left_dummy, right_dummy = 0.7, 18.9
+    rows = [1.0, 16.2]
 
-    # Flank the diode unit and the x1 unit with x5 units, so the x5 group is centred on the row.
-    order = [2, 3, 0, 4, 1, 5, 6]
-    unit_row(d, columns, row, unit_w, unit_l, left_dummy, right_dummy)
+    # Split each unit into two halves in series, the lower half on VDD, and place the upper
+    # half mirrored about the array centre, so the diode, x1 and the five x5 units share
+    # one centroid. The diode and x1 sit next to the centre in each row.
+    lower_order = [2, 3, 0, 4, 1, 5, 6]
+    upper_order = lower_order[::-1]
+    for y in rows:
+        unit_row(d, columns, y, unit_w, unit_l, left_dummy, right_dummy)
     for x in (left_dummy + unit_w + 0.32, right_dummy - 0.32):
-        d.wire("m1", [(x, row - 0.145), (x, row + unit_l + 0.145)], 0.3)
+        d.wire("m1", [(x, rows[0] - 0.145), (x, rows[1] + unit_l + 0.145)], 0.3)
     gate_left, gate_right = columns[0] - 0.32, columns[-1] + unit_w + 0.32
+
+    # join the unit gates of both rows on each side
+    for x in (gate_left, gate_right):
+        d.wire("m1", [(x, rows[0] + unit_l / 2), (x, rows[1] + unit_l / 2)], 0.3)
+
+    # join each unit's halves between the rows
+    lower_top = rows[0] + unit_l + 0.145
+    upper_bottom = rows[1] - 0.145
+    for unit in range(7):
+        track = lower_top + 0.65 + 0.6 * unit
+        x_low = columns[lower_order.index(unit)] + 0.45
+        x_high = columns[upper_order.index(unit)] + unit_w - 0.45
+        d.wire("m1", [(x_low, lower_top), (x_low, track)], 0.3)
+        d.wire("m1", [(x_high, upper_bottom), (x_high, track)], 0.3)
+        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
+        d.via(x_low, track, "m1", "m2")
+        d.via(x_high, track, "m1", "m2")
 
     # cascodes: c0 c1 c2 c3 in the first row, c4 c5 c6 above with their sources on top
     casc_w, casc_l = 8.0, 4.0
     casc_x = [0.7, 9.3, 17.9, 26.5]
-    row_a, row_b = 26.35, 31.55
+    row_a, row_b = 31.55, 36.75
     for x in casc_x:
         d.mos("p", x, row_a, casc_w, casc_l)
     for x in casc_x[:3]:
@@ -408,10 +430,10 @@ def cmi_mirror():
     d.rect("m1", casc_x[2], row_a + casc_l - 0.005, casc_x[2] + casc_w, row_b + 0.005)
 
     # bring A0..A6 from the unit row to the cascode sources
-    unit_top = row + unit_l + 0.145
+    unit_top = rows[1] + unit_l + 0.145
     stub_x = {0: casc_x[0] + 0.8, 1: casc_x[1] + 2.0, 2: casc_x[2] + 1.6, 3: casc_x[3] + 1.5}
     riser_x = {4: casc_x[0] + 4.0, 5: casc_x[1] + 4.0, 6: casc_x[2] + 4.0}
-    units_to_cascodes(d, [columns[order.index(unit)] + 0.45 for unit in range(7)], unit_top,
+    units_to_cascodes(d, [columns[upper_order.index(unit)] + 0.45 for unit in range(7)], unit_top,
                       stub_x, riser_x, row_a - 0.145, row_b + casc_l + 0.145)
 
     # pull-up, as two fingers of w=10
@@ -423,20 +445,21 @@ def cmi_mirror():
     d.rect("m1", pull_x, pull_high["top"].bottom, 33.4, pull_high["top"].top)
 
     # n-well and taps on VDD
-    d.rect("nwell", -0.33, -0.33, 35.2, 36.85)
-    d.tap("n", 0, 0, 0.41, 36.52)
+    d.rect("nwell", -0.33, -0.33, 35.2, 42.05)
+    d.tap("n", 0, 0, 0.41, 41.72)
     d.tap("n", 0.41, 0, 33.2, 0.41, reach=0.3)
-    d.tap("n", 20.67, 0.41, 21.08, 21.5, reach=0.3)
-    d.tap("n", 33.2, 0, 33.61, 24.0)
-    d.tap("n", 0.41, 36.11, 34.8, 36.52, reach=0.3)
-    d.rect("m1", 0, 0.055, 33.61, row - 0.145 + 0.15)
+    d.tap("n", 20.67, 0.41, 21.08, 26.7, reach=0.3)
+    d.tap("n", 33.2, 0, 33.61, 29.2)
+    d.tap("n", 0.41, 41.31, 34.8, 41.72, reach=0.3)
+    d.rect("m1", 0, 0.055, 33.61, rows[0] - 0.145 + 0.15)
 
     # shift capacitor over the units: top plate G, bottom plate VC
     shift_top, shift_bottom = d.mim(2.3, 2.5, 15.8, 15.8)
     d.wire("m4", [(17.0, shift_top.top - 0.2), (17.0, 20.0)], 0.5)
     d.via(17.0, 20.0, "m2", "m4")
+    d.via(gate_right, 20.0, "m1", "m2")
     d.via(gate_right, 11.0, "m1", "m2")
-    d.wire("m2", [(17.0, 20.0), (gate_right, 20.0), (gate_right, 11.0)], 0.3)
+    d.wire("m2", [(17.0, 20.0), (gate_right, 20.0)], 0.3)
 
     # G to the pull-up drain and the shift resistor
     resistor_ends, _ = d.resistor(37.0, 3.66, 150, 6)
