@@ -109,12 +109,12 @@ print min_h9_na keepalive_sink_na keepalive_copy_na memory_gate_step_mv
 
 * split the residual of frame 2 into its terms
 * x1 is read at h9 in the bench's own VREF source, into which the closed reset
-* switch carries it. The amplifier's floor replica also feeds VREF, and the keep-alive
-* sink and copy draw from it while KA is open. MIN then feeds the diode alone. Every integration term is an
+* switch carries it, less the amplifier's floor replica, whose source also sits on
+* VREF. MIN then feeds the diode alone. Every integration term is an
 * average from RST opening to the sample, the window that the residual integrates.
 let t_end_2 = holds[2]
 let skim_current = abs(@m.xdut.xskim.xpout.msky130_fd_pr__pfet_g5v0d10v5[id])
-let x1_reset = i(vref_source) - abs(@m.xdut.xamplifier.xnmincopy.msky130_fd_pr__nfet_g5v0d10v5[id]) + keepalive_sink + keepalive_copy
+let x1_reset = abs(i(vref_source)) - abs(@m.xdut.xamplifier.xnmincopy.msky130_fd_pr__nfet_g5v0d10v5[id])
 meas tran x1_h9 find x1_reset at=$&before_h9
 meas tran skim_h9 find skim_current at=$&before_h9
 meas tran min_integrate avg min_current from=$&t_reset_2 to=$&t_end_2

@@ -37,14 +37,13 @@ Cwout OUT VSS 20f $ route to the output pad
 * keep-alive copy
 Xkasw VINT KA5 KAD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ small, series with the cascodes
 Xkad VINT KAB5 VINT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ half of Xkasw, KA opens on the sampling edge
-Xkadump KAD KAB5 VREF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ dump to VREF while KA is open, as on XIN, so the copy units stay saturated
 Xkac1 KAD NC KAS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ cascode unit as on XIN
 Xkac2 KAD NC KAS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ cascode unit as on XIN
 Xkac3 KAD NC KAS3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ cascode unit as on XIN
 Xkac4 KAD NC KAS4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ cascode unit as on XIN
-Xkau1 KAS1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ 18.75 nA unit, matches the keep-alive sink
-Xkau2 KAS2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ 18.75 nA unit, matches the keep-alive sink
-Xkau3 KAS3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ 18.75 nA unit, matches the keep-alive sink
-Xkau4 KAS4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ 18.75 nA unit, matches the keep-alive sink
+Xkau1 KAS1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ 25 nA unit, matches the keep-alive sink
+Xkau2 KAS2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ 25 nA unit, matches the keep-alive sink
+Xkau3 KAS3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ 25 nA unit, matches the keep-alive sink
+Xkau4 KAS4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ 25 nA unit, matches the keep-alive sink
 
 .ends integrator
