@@ -552,3 +552,229 @@ whole-channel decks from residual.inc and did not set it, so ngspice stopped wit
 signoff/heskim.toml model --corner tt`` on commit ee45f69). Its channel decks now set
 calibrated=1, and the same run printed an agreement of 0.561 and an FPN reduction of 8.23.
 
+
+Residual spread at low backgrounds
+----------------------------------
+
+The residual row holds one channel at a time, but every channel of an array must meet it.
+Thirty mismatch samples at 150 nA, the worst point of the residual sweep, read a mean of
+-1.26 and -1.93 nA with a sigma of 3.20 and 3.43 nA at tt and ff_hot, and 11 and 15 of the
+30 samples lay beyond the 3 nA floor of the limit (``signoff sim signoff/heskim.toml sigma
+--corner tt,ff_hot --samples 30 --at background=150n`` on commit e5d7147). The project now
+holds the mean and three sigma of that run within 3 nA in a row of its own,
+residual_spread_150n.
+
+The residual bench splits frame 2 into terms from currents that it can read with the core
+extracted. x1 is read at h9 in the bench's VREF source, into which the closed reset switch
+carries it, less the amplifier's floor replica, which also feeds VREF. MIN then feeds the
+diode alone, so x1 over MIN is the x1 ratio at the memorise level. The other currents are
+averages from RST opening to the sample, the window that the residual integrates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Printed as
+     - Reading
+   * - Keep-alive sink less copy
+     - keepalive_difference_na
+     - both sums of four unit currents
+   * - x1 over the diode
+     - x1_term_na
+     - the x1 ratio at h9 times MIN in integration
+   * - Memory and return
+     - memory_chain_na
+     - MIN less the sink in integration, less the change of the skim current from h9
+   * - Other
+     - other_terms_na
+     - the rest: switch charge, settling after h12, x1 between the two current levels
+
+The memory term holds x5 over the diode, the memory's hold step, the 1:5 ratio and the
+trickle, which sit inside drawn cells and cannot be read apart in the channel. The skim
+current changes by under 0.01 nA between h9 and integration. Before any change the terms
+spread as follows (sigma and mean in nA, and the correlation of each term with the
+residual, over the 30 samples of the run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt sigma
+     - tt mean
+     - tt correlation
+     - ff_hot sigma
+     - ff_hot mean
+     - ff_hot correlation
+   * - Keep-alive sink less copy
+     - 2.30
+     - +0.01
+     - 0.76
+     - 2.64
+     - 0.00
+     - 0.80
+   * - x1 over the diode
+     - 2.41
+     - +0.03
+     - 0.51
+     - 3.06
+     - +0.84
+     - 0.54
+   * - Memory and return
+     - 1.72
+     - -1.23
+     - 0.21
+     - 1.58
+     - -2.03
+     - 0.11
+   * - Other
+     - 0.39
+     - -0.06
+     - -0.32
+     - 0.90
+     - -0.74
+     - -0.54
+   * - Residual
+     - 3.20
+     - -1.26
+     -
+     - 3.43
+     - -1.93
+     -
+
+The x1 ratio spreads by 2.5 % (one sigma) at the 65 nA of memorise. The x1 term and the
+memory term correlate by -0.43 and -0.45, because both carry the diode unit's error: a weak
+diode raises x1 and x5 together, and x5 then over-subtracts. With the keep-alive term taken
+out, 2.1 nA remains at both corners.
+
+Four changes were tried, each with the same 60 runs. A change in the number of devices
+draws new samples, so the two-row mirror and the dump switches start new draw sets, while
+the unit sizes keep the draws and compare sample by sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Commit
+     - tt mean, sigma
+     - ff_hot mean, sigma
+     - Keep-alive term sigma
+     - Beyond 3 nA
+   * - None
+     - e5d7147
+     - -1.26, 3.20
+     - -1.93, 3.43
+     - 2.30, 2.64
+     - 11, 15
+   * - cmi_mirror in two rows
+     - dcb4491
+     - -1.60, 2.74
+     - -2.30, 3.05
+     - 2.64, 3.02
+     - 7, 12
+   * - Keep-alive units of 100 um2
+     - 86107b2
+     - -1.71, 1.85
+     - -2.67, 1.95
+     - 1.16, 1.25
+     - 7, 12
+   * - 75 nA keep-alive on 75 um2 units
+     - 86107b2, units at w=3.75
+     - -1.72, 1.54
+     - -2.75, 1.60
+     - 0.97, 1.05
+     - 7, 12
+   * - The same, current dumped to VREF while KA is open
+     - 7baa1ec
+     - -1.28, 2.25
+     - -2.06, 2.24
+     - 0.84, 0.91
+     - 7, 7
+
+The two-row mirror (the next note) moved no term beyond the change of draws. Keep-alive
+units of six times the area, w=5 l=20 at the same W/L, cut the keep-alive term from 2.6 and
+3.0 nA to 1.2 and 1.3 nA and the residual sigma from 2.7 and 3.1 nA to 1.9 and 2.0 nA on
+the same draws. The larger units also carry 8 % more current (107 nA at tt) and moved the
+mean by -0.11 and -0.37 nA. The probe of one such frame at tt (the 75 nA units, run deck
+rerun with NB saved) showed why: while KA is open the unit drains fall to VSS, and when KA
+closes at h10 their gate charge kicks NB up by 7.8 mV at h11, which has settled by the
+middle of integration. The trickle and the memory's bias sit on NB too.
+
+A 75 nA keep-alive cuts the x1 term with the current that x1 copies, and took the sigma to
+1.5 and 1.6 nA. Dumping the sink and copy currents to VREF while KA is open keeps the units
+saturated, and cut the NB kick to -1.2 mV. Together they read 0.283 and 0.266 % on the
+nonlinearity row at ss_cold and tt (``signoff sim signoff/heskim.toml linearity --corner
+tt,ss_cold --at vdd=4.5`` on commit 7baa1ec), and the dumps alone with 100 nA read 0.221 and
+0.218 % (the same command with the units back at w=5 l=20), against 0.095 % at tt without
+them (commit 86107b2). The zero-signal frame is the one that moves. Neither was kept, so the design holds 100 nA on the 100 um2 units.
+
+The row is missed and stays pending. With the keep-alive term at about 1.2 nA, the x1 term
+(3.2 nA sigma at tt, correlated -0.72 with the memory term) and the over-subtraction of the
+memory and return (-1.8 nA at tt, -2.9 nA at ff_hot) set the row. The first needs a better
+x1 against its diode, for example longer mirror units with a gate drive to match, or less
+keep-alive current with the zero-signal frame settled another way. The second lies in the
+memory's hold step and the 1:5 ratio.
+
+The rows that the change could move were run on commit d5a822a, the design as it stands,
+with ``signoff sim signoff/heskim.toml BENCH --corner ...``. Every one is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corners
+     - Figure
+     - Before (CI on commit f38ec5d)
+   * - residual, 100 nA to 1 uA
+     - tt, ss_cold, ff_hot
+     - 0.54 of the limit (ff_hot, 200 nA)
+     - 0.46
+   * - residual_150n
+     - tt, ss_cold, ff_hot
+     - 0.78 (ff_hot, -2.33 nA)
+     - 0.62
+   * - invalid_frames
+     - tt, ss_cold, ff_hot
+     - 1
+     - 1
+   * - residual_sigma at 500 nA, 30 samples
+     - fs_cold, ff_hot
+     - 0.53 and 0.46 %
+     - 0.81 at fs_cold, 0.75 at the best corner
+   * - nonlinearity at 4.5 V
+     - all five
+     - 0.121 % (ss_cold)
+     - 0.116 %
+   * - recovery_frames
+     - tt, ss_cold
+     - 1
+     - 1
+   * - mirror_phase_margin
+     - tt, sf_cold
+     - 60.3 degrees (sf_cold, 1.6 uA)
+     - 59.5
+   * - startup_nodes
+     - ss_cold
+     - 6.51 us
+     - 6.50
+   * - model_agreement and fpn_reduction
+     - tt
+     - 0.271 and 10.1
+     - 0.563 and 8.23
+
+The over-subtraction at 150 nA and ff_hot grew by 0.5 nA, so the stretch row, which gates
+nothing, reads 0.54 at ff_hot and 200 nA against its 0.5.
+
+cmi_mirror on one centroid
+--------------------------
+
+cmi_mirror was drawn as one row of seven units, with the x5 units centred on the row and the
+diode one pitch to its left, so a linear gradient along the row entered x5 over the diode,
+the ratio that the memory stores. Each unit is now two halves of l=10 in series, the lower
+half on VDD, in two rows of seven. The upper row is the lower one reversed, so every unit,
+and with it the diode, x1 and the x5 group, has its centroid at the centre of the array.
+The halves are joined on met2 tracks between the rows, as in mirror_1to5. The cell grew
+from 2166 to 2463 um2 (57.03 x 43.18 um), and ``signoff run signoff/heskim_core.toml`` on
+commit dcb4491 passed with zero DRC errors in KLayout and Magic, an LVS match for the three
+cells, the x5 ratio within 0.0001 % at tt, ss_cold and ff_hot, and both layout faults caught.
+The series halves changed the nonlinearity at tt from 0.029 to 0.076 % (``signoff sim
+signoff/heskim.toml linearity --corner tt --at vdd=4.5`` on commit dcb4491).
