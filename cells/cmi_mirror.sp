@@ -11,7 +11,7 @@ xpull G PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xrshift G VC VSS sky130_fd_pr__res_high_po w=0.35 l=150 $ 0.3 V at 2 uA puts the cascode gates below the unit gates
 xcshift G VC sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF bypass, so the follower moves the unit gates directly
 xfollow VSS SENSE VC VC sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4 as=4 pd=17 ps=17 $ own well on VC; wide, for gm at 2 uA and ND above 1.3 V at 4.5 V
-xcnd ND VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, dominant pole of the gate-drive loop; more slows the loop at 50 nA, where the memorise window is short
+xcnd ND VDD sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, dominant pole of the gate-drive loop, returned to VDD so that ND, the follower and the unit gates ride on supply ripple above the loop's band
 
 * diode side
 xm0a B0 G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=10 ad=0.75 as=0.75 pd=4 ps=4 $ 30 um2 a unit in two halves, 1% sigma and 0.5 V overdrive at 250 nA

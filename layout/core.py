@@ -470,7 +470,7 @@ def cmi_mirror():
     d.via(*g_at, "m1", "m2")
     d.wire("m2", [(gate_right, 11.0), (drain[0], 11.0), drain, (g_at[0], drain[1]), g_at], 0.3)
 
-    # pole capacitor: top plate ND, bottom plate VSS
+    # pole capacitor: top plate ND, bottom plate VDD
     pole_top, pole_bottom = d.mim(23.0, 8.5, 9.0, 9.0)
     d.wire("m4", [(pole_top.right - 0.2, 14.0), (34.5, 14.0)], 0.5)
     d.via(34.5, 14.0, "m2", "m4")
@@ -488,8 +488,8 @@ def cmi_mirror():
     d.rect("m1", 47.0, 9.0, 55.0, follow["bottom"].top)
     vss = d.tap("p", 47.0, 12.3, 55.0, 12.71)
     d.rect("m1", 47.0, follow["top"].bottom, 55.0, vss.top)
-    d.wire("m2", [(28.0, 7.7), (46.0, 7.7), (46.0, 12.5), (47.5, 12.5)], 0.3)
-    d.via(47.5, 12.5, "m1", "m2")
+    d.wire("m2", [(28.0, 7.7), (33.405, 7.7)], 0.3)
+    d.via(33.405, 7.7, "m1", "m2")
 
     # VC: resistor, shift capacitor bottom plate, cascode gates, follower source and well
     vc_at = (vc_end.center().x, 2.8)
