@@ -895,6 +895,64 @@ and 3 MHz with the plain PB. With it, decoupling PB and PC gave 0.57 and 2.52 mV
 supply rejection row is therefore open. It needs the cmi_mirror change first, and about a
 further factor of three near 1 MHz, where the amplifier and the PB line then lead.
 
+Attempt 4, the capacitor on ND returned to VDD in cmi_mirror (schematic and drawing, commit
+7c1f6e2 on the two-row cmi_mirror). The core still ends SIGNOFF PASS (``signoff run
+signoff/heskim_core.toml``), and the gate-drive loop keeps 60.3 degrees at worst
+(``sim mirror_loop`` at the five corners). The sweep was run again at tt and ff_hot on that
+commit. Note that 1 MHz, where the first sweep peaked, is a whole number of cycles in a
+frame, so all three rippled frames sample one phase there and read low. The row is
+therefore held at 100 kHz and 800 kHz, the worst point of the new sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - tt (mV)
+     - ff_hot (mV)
+   * - 30 kHz
+     - 0.53
+     -
+   * - 100 kHz
+     - 0.89
+     - 0.93
+   * - 300 kHz
+     - 3.76
+     - 4.56
+   * - 600 kHz
+     - 4.13
+     - 5.25
+   * - 800 kHz
+     - 6.35
+     - 7.73
+   * - 1 MHz
+     - 1.62
+     - 1.82
+   * - 1.37 MHz
+     - 3.36
+     - 3.75
+   * - 2 MHz
+     - 1.29
+     -
+   * - 3 MHz
+     - 1.41
+     -
+
+The 100 kHz point now meets 1.0 mV, and the peak fell from 13.9 and 15.6 mV to 6.35 and
+7.73 mV. An AC analysis of the memorise operating point (a scratch copy of the tt noise deck
+of the same commit, with each block's VDD pin fed through its own AC source, so that the
+shares add up to the whole) shows where the rest enters, per volt on VDD at 800 kHz. XIN
+moves by 42 mV and NG by 40 mV, because the amplifier's output follows the supply at that
+frequency, and the detector capacitance turns XIN's swing into 211 nA in MIN. ND moves by
+1.3 V, not 1.0 V, so the capacitors on ND carry current that the diode copies and x5 carries
+five times (x5 less five times MIN, 2.4 uA). The skim adds a smaller share through the
+junction and overlap capacitance of its output device. Changes tried in the same AC deck,
+as the output change at 800 kHz for 10 mV (6.46 mV for the circuit as it stands): the skim's
+output junction removed, 5.24; its well on its own source, 6.06; PB and PC decoupled to VDD
+with 2 pF each, 13.9; 0.5 pF from the amplifier's mirror gate to VDD, 8.20; the ND capacitor
+doubled, 4.79. No single change reaches the 1.0 mV of the row, whose entries are spread
+over the amplifier, the mirror's ND node and the skim, so the row stays open with the figures
+above.
+
 
 Residual spread at low backgrounds
 ----------------------------------
