@@ -896,7 +896,7 @@ supply rejection row is therefore open. It needs the cmi_mirror change first, an
 further factor of three near 1 MHz, where the amplifier and the PB line then lead.
 
 Attempt 4, the capacitor on ND returned to VDD in cmi_mirror (schematic and drawing, commit
-7c1f6e2 on the two-row cmi_mirror). The core still ends SIGNOFF PASS (``signoff run
+5b05889 on the two-row cmi_mirror). The core still ends SIGNOFF PASS (``signoff run
 signoff/heskim_core.toml``), and the gate-drive loop keeps 60.3 degrees at worst
 (``sim mirror_loop`` at the five corners). The sweep was run again at tt and ff_hot on that
 commit. Note that 1 MHz, where the first sweep peaked, is a whole number of cycles in a
