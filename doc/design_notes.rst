@@ -949,9 +949,11 @@ junction and overlap capacitance of its output device. Changes tried in the same
 as the output change at 800 kHz for 10 mV (6.46 mV for the circuit as it stands): the skim's
 output junction removed, 5.24; its well on its own source, 6.06; PB and PC decoupled to VDD
 with 2 pF each, 13.9; 0.5 pF from the amplifier's mirror gate to VDD, 8.20; the ND capacitor
-doubled, 4.79. No single change reaches the 1.0 mV of the row, whose entries are spread
-over the amplifier, the mirror's ND node and the skim, so the row stays open with the figures
-above.
+doubled, 4.79; the skim's output device at w=20 instead of 80, 4.48; both of these, 3.55;
+the memory capacitor at 2 pF, 4.44. With the skim, the phase shifters, the integrator and
+the 1:5 mirror all kept off the ripple, the bias, amplifier and cmi_mirror alone still give
+3.20 mV, and those four blocks off give 5.07 mV, so both groups need about a factor of five.
+No change tried reaches the 1.0 mV of the row, so it stays open with the figures above.
 
 
 Residual spread at low backgrounds
