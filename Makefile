@@ -7,7 +7,7 @@ CONFIG := signoff/heskim.toml
 CORE := signoff/heskim_core.toml
 VVP := build/rtl/sequencer.vvp
 
-.PHONY: all sequencer sequencer-bench flow layout layout-picture frame crossings datasheet-data datasheet-plots pytest test lock clean
+.PHONY: all sequencer sequencer-bench flow layout layout-picture frame crossings supply-sweep datasheet-data datasheet-plots pytest test lock clean
 
 all: sequencer
 
@@ -58,6 +58,12 @@ crossings:
 	  echo "== memory at $$corner"; \
 	  $(SIGNOFF) sim $(CROSSINGS) memory --corner $$corner --at stored=150n,2.5u --out build/crossings/memory.$$corner || status=1; \
 	done; exit $$status
+
+# Sweep the supply ripple at tt and ff_hot, outside CI
+SUPPLY_FREQUENCIES := 30k,100k,300k,600k,800k,1meg,1.37meg,2meg,3meg
+
+supply-sweep: sequencer layout
+	$(SIGNOFF) sim $(CONFIG) supply --corner tt,ff_hot --at ripple_frequency=$(SUPPLY_FREQUENCIES) --out build/supply
 
 # Run the benches behind the datasheet's curves, outside CI
 DATASHEET := build/datasheet

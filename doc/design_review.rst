@@ -387,3 +387,120 @@ signoff/heskim.toml BENCH`` at the five corners on that commit, with the core ex
      - Nonlinearity row 0.029 to 0.116 %; residual sigma 0.74 to 0.80 % at 30 samples a
        corner, up from 0.59 to 0.66 %; noise 1.473 mV at ff_hot (``run ba6b0ac``).
 
+
+Findings of the fourth round
+----------------------------
+
+The channel signed off as one nominal channel, and this round looked at what an array of
+channels needs: the residual's spread over mismatch at low backgrounds, the noise with each
+corner's own capacitors, and supply ripple, which no bench applied before. Figures name
+the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - N18
+     - The noise bench turned currents into volts with nominal capacitors (3.3 pF,
+       0.3 pF, 1 pF). At ff_hot the kit's MIM is about 12 % low (2.903 pF on VINT and
+       0.898 pF for the memory), and with those the row read 1.674 mV against 1.5 mV
+       where the bench printed 1.47 mV (circuit of commit 56316e9, bench of commit
+       b295574).
+     - high
+     - The bench reads the capacitors on VINT and the hold node at the run's corner, and
+       a kit capacitor of the memory's drawn size, and prints each.
+     - Noise row at the five corners: 0.82 to 1.22 mV (ff_hot), met
+       (``sim noise`` on commit bce390c). The aim of 1.2 mV is missed by 18 uV at ff_hot.
+   * - N19
+     - SPREADTEXT
+     - high
+     - SPREADFIX
+     - SPREADRUN
+   * - N20
+     - The bias reference set the sampled noise, 1.20 of 1.62 mV at ff_hot. Giving each
+       block its own bias instance showed that 1.10 mV came through PB into the follower
+       of cmi_mirror, whose gate-drive loop passes fast changes of its bias current into
+       the unit gates.
+     - high
+     - cmi_mirror takes PBF, PB through 250 kOhm and 7 pF returned to VDD (cell
+       bias_filter), with a start-up clamp that brings PBF down after enable.
+     - Sampled bias share at ff_hot 0.34 mV, noise row 1.22 mV (``sim noise`` on commit
+       e9561e4). Start-up row, which times PBF: 8.25 us at ss_cold against 10 us. A line
+       of sixteen channels adds about 1 pF of follower gates to PBF, so the time constant
+       goes from 1.75 to about 2 us there.
+   * - N21
+     - The background's shot noise, which the memory samples and holds, was in no term: the
+       detector source is noiseless while its 1 MOhm shunt is counted.
+     - medium
+     - The noise bench copies the noise current of a resistor of 2kT/(qI) onto DET and
+       prints its share apart from the row, with the output noise with and without it.
+     - Shot term 0.86 to 1.17 mV, output with it 1.19 to 1.68 mV (``sim noise`` on commit
+       bce390c). The datasheet gives both figures.
+   * - N22
+     - The datasheet gave OUT valid from h0 to the next h12, but SMP closes at h11 with
+       RST closed, so OUT carries the reset level from h11.
+     - medium
+     - The datasheet and user guide give the window as h0 to h11.
+     - Residual deck at 100 nA, tt, rerun with OUT saved (commit 56316e9): the sample was
+       within 1 mV of its final value 0.2 us after h0 and OUT fell from 1.6729 to 1.6711 V
+       at h11.
+   * - N23
+     - The FPN row's figure without suppression holds x1's mismatch (28.2 to 28.8 nA)
+       besides the 24 nA of dark-current spread, so against the spread alone the reduction
+       is lower.
+     - medium
+     - The model bench prints model.fpn_reduction_dark beside the row's figure, and the
+       datasheet gives both.
+     - ``sim model`` at the five corners (commit cd01af7): 5.99 (ff_hot) to 7.66 against
+       the dark spread alone, 7.15 to 8.99 in the row.
+   * - N24
+     - MIRRORTEXT
+     - low
+     - MIRRORFIX
+     - MIRRORRUN
+   * - N25
+     - The loop rows run with the keep-alive on, about 110 nA in MIN at their 20 nA point.
+       The least MIN current of a frame, 38 nA in memorise at 100 nA of background, had no
+       row.
+     - low
+     - Row phase_margin_memorise: keep-alive off and 45 nA on DET, which leaves 33 to 38 nA
+       in MIN.
+     - ``sim loop --at iin=45n --at keepalive=0`` at the five corners (commit fbe0488):
+       73.4 (ff_hot) to 81.7 degrees with the detector, 99.7 to 103.1 with TEST.
+   * - N26
+     - The design review and the datasheet said that every row is met, which stops being
+       true once the noise bench reads each corner's capacitors and the new rows run.
+     - low
+     - README, datasheet and user guide name every open row with its figure, as
+       signoff/pending does.
+     - The CI run named in the README.
+   * - N27
+     - The model's residual is closed by two leftover terms of a run that is nearly the
+       whole channel (memory_rest and input_settling), so a term that the blocks do not
+       predict still shows as agreement.
+     - high
+     - Open. The model is to predict from block benches alone.
+     - Listed in signoff/pending as model_from_blocks.
+   * - N28
+     - ``make frame``, the README's first command, failed in a fresh clone, because the
+       frame bench simulates the drawn core and the target built only the sequencer.
+     - medium
+     - The frame target draws the core first.
+     - In a fresh clone of commit 2241353 ``make frame`` ran (error_pct 0.014 to 0.969 %),
+       and crossings, sequencer-bench, flow and pytest ran too.
+   * - N29
+     - 10 mV of ripple on VDD moved a frame's reading by 8.9 mV at 1 MHz at tt (commit
+       56316e9), and 13.9 mV once PBF was filtered, because above the gate-drive loop's
+       band the unit gates of cmi_mirror stayed put against VSS while VDD moved, and x5
+       carried the ripple five times over into the memory.
+     - high
+     - The pole capacitor on ND returns to VDD. Open: 0.89 and 0.93 mV at 100 kHz but 6.35
+       and 7.73 mV at 800 kHz (tt, ff_hot), from the amplifier's output, ND's swing and the
+       skim (design notes).
+     - Row supply_rejection at 100 kHz and 800 kHz, tt and ff_hot, pending
+       (``sim supply`` on commit 5b05889).
