@@ -5,10 +5,10 @@
 Xmin ND NG XIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ small source capacitance on XIN, NG stays inside 1.3 to 2.1 V from 20 nA to 1.5 uA
 
 * sink the keep-alive current
-Xnka1 ka1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ unit, matched by the copy on VINT; four units, 100 nA, so the mirror settles from the memorise level within the first us of integration; 100 um2, six times the NB unit, so sink less copy spreads by about 1 nA
-Xnka2 ka2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ unit
-Xnka3 ka3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ unit
-Xnka4 ka4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ unit
+Xnka1 ka1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ unit, matched by the copy on VINT; four units, 75 nA, so the mirror settles from the memorise level early in integration and x1 copies less of it; 75 um2, so sink less copy spreads by about 1 nA
+Xnka2 ka2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ unit
+Xnka3 ka3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ unit
+Xnka4 ka4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ unit
 Xnkc1 kad NC ka1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ unit cascode
 Xnkc2 kad NC ka2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ unit cascode
 Xnkc3 kad NC ka3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ unit cascode

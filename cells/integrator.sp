@@ -41,9 +41,9 @@ Xkac1 KAD NC KAS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $
 Xkac2 KAD NC KAS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ cascode unit as on XIN
 Xkac3 KAD NC KAS3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ cascode unit as on XIN
 Xkac4 KAD NC KAS4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ cascode unit as on XIN
-Xkau1 KAS1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ 25 nA unit, matches the keep-alive sink
-Xkau2 KAS2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ 25 nA unit, matches the keep-alive sink
-Xkau3 KAS3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ 25 nA unit, matches the keep-alive sink
-Xkau4 KAS4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=2.5 as=2.5 pd=11 ps=11 $ 25 nA unit, matches the keep-alive sink
+Xkau1 KAS1 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ 18.75 nA unit, matches the keep-alive sink
+Xkau2 KAS2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ 18.75 nA unit, matches the keep-alive sink
+Xkau3 KAS3 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ 18.75 nA unit, matches the keep-alive sink
+Xkau4 KAS4 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.75 l=20 ad=1.875 as=1.875 pd=8.5 ps=8.5 $ 18.75 nA unit, matches the keep-alive sink
 
 .ends integrator
