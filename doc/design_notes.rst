@@ -678,7 +678,7 @@ the unit sizes keep the draws and compare sample by sample.
      - 1.16, 1.25
      - 7, 12
    * - 75 nA keep-alive on 75 um2 units
-     - 86107b2, units at w=3.75
+     - 86107b2 with the units of 1475663
      - -1.72, 1.54
      - -2.75, 1.60
      - 0.97, 1.05
@@ -694,27 +694,35 @@ The two-row mirror (the next note) moved no term beyond the change of draws. Kee
 units of six times the area, w=5 l=20 at the same W/L, cut the keep-alive term from 2.6 and
 3.0 nA to 1.2 and 1.3 nA and the residual sigma from 2.7 and 3.1 nA to 1.9 and 2.0 nA on
 the same draws. The larger units also carry 8 % more current (107 nA at tt) and moved the
-mean by -0.11 and -0.37 nA. The probe of one such frame at tt (the 75 nA units, run deck
-rerun with NB saved) showed why: while KA is open the unit drains fall to VSS, and when KA
-closes at h10 their gate charge kicks NB up by 7.8 mV at h11, which has settled by the
-middle of integration. The trickle and the memory's bias sit on NB too.
+mean by -0.11 and -0.37 nA. A probe of one such frame at tt (the 75 nA units, run deck
+rerun with NB saved) found a transient that can do so. While KA is open the unit drains
+fall to VSS, and when KA closes at h10 their gate charge kicks NB up by 7.8 mV at h11,
+which has settled by the middle of integration. The trickle and the memory's bias sit on
+NB too.
 
-A 75 nA keep-alive cuts the x1 term with the current that x1 copies, and took the sigma to
-1.5 and 1.6 nA. Dumping the sink and copy currents to VREF while KA is open keeps the units
-saturated, and cut the NB kick to -1.2 mV. Together they read 0.283 and 0.266 % on the
-nonlinearity row at ss_cold and tt (``signoff sim signoff/heskim.toml linearity --corner
-tt,ss_cold --at vdd=4.5`` on commit 7baa1ec), and the dumps alone with 100 nA read 0.221 and
-0.218 % (the same command with the units back at w=5 l=20), against 0.095 % at tt without
-them (commit 86107b2). The zero-signal frame is the one that moves. Neither was kept, so the design holds 100 nA on the 100 um2 units.
+A 75 nA keep-alive cuts the x1 term with the current that x1 copies. On 75 um2 units of the
+same W/L (w=3.75 l=20) it took the sigma to 1.5 and 1.6 nA, and the keep-alive term to 1.0
+nA. The nonlinearity row reads 0.195 and 0.149 % at ss_cold and tt with it (``signoff sim
+signoff/heskim.toml linearity --corner tt,ss_cold --at vdd=4.5`` on commit 1475663),
+against 0.121 and 0.095 % with 100 nA on the 100 um2 units (commits d5a822a and 86107b2).
 
-The row is missed and stays pending. With the keep-alive term at about 1.2 nA, the x1 term
-(3.2 nA sigma at tt, correlated -0.72 with the memory term) and the over-subtraction of the
-memory and return (-1.8 nA at tt, -2.9 nA at ff_hot) set the row. The first needs a better
-x1 against its diode, for example longer mirror units with a gate drive to match, or less
-keep-alive current with the zero-signal frame settled another way. The second lies in the
-memory's hold step and the 1:5 ratio.
+Dumping the sink and copy currents to VREF while KA is open keeps the units saturated, and
+cut the NB kick to -1.2 mV. It moved about 0.7 nA of over-subtraction out of the memory
+term into the x1 and other terms at tt and left the residual where it was (-1.42 against
+-1.44 nA, ``signoff sim signoff/heskim.toml sigma --corner tt --samples 0 --at
+background=150n`` on commits 7baa1ec and 1475663), but it raised the nonlinearity. With
+the 75 nA keep-alive the row read 0.283 and 0.266 % at ss_cold and tt (the linearity
+command above on commit 7baa1ec), and with 100 nA 0.221 and 0.218 % (the same command with
+the units at w=5 l=20). The zero-signal frame is the one that moves. The dumps were taken out, and the design holds the 75 nA keep-alive on the 75 um2
+units (commit 1475663, the circuit of the fourth line of the table).
 
-The rows that the change could move were run on commit d5a822a, the design as it stands,
+The row is missed and stays pending. With the keep-alive term at about 1 nA, the x1 term
+(2.3 and 2.8 nA sigma, correlated -0.72 with the memory term) and the over-subtraction of
+the memory and return (-2.0 nA at tt, -2.9 nA at ff_hot) set the row. The first needs a
+better x1 against its diode, for example longer mirror units with a gate drive to match.
+The second lies in the memory's hold step and the 1:5 ratio.
+
+The rows that the change could move were run on commit 1475663, the design as it stands,
 with ``signoff sim signoff/heskim.toml BENCH --corner ...``. Every one is met.
 
 .. list-table::
@@ -726,11 +734,11 @@ with ``signoff sim signoff/heskim.toml BENCH --corner ...``. Every one is met.
      - Before (CI on commit f38ec5d)
    * - residual, 100 nA to 1 uA
      - tt, ss_cold, ff_hot
-     - 0.54 of the limit (ff_hot, 200 nA)
+     - 0.57 of the limit (ff_hot, 200 nA)
      - 0.46
    * - residual_150n
      - tt, ss_cold, ff_hot
-     - 0.78 (ff_hot, -2.33 nA)
+     - 0.82 (ff_hot, -2.45 nA)
      - 0.62
    * - invalid_frames
      - tt, ss_cold, ff_hot
@@ -738,11 +746,11 @@ with ``signoff sim signoff/heskim.toml BENCH --corner ...``. Every one is met.
      - 1
    * - residual_sigma at 500 nA, 30 samples
      - fs_cold, ff_hot
-     - 0.53 and 0.46 %
+     - 0.52 and 0.45 %
      - 0.81 at fs_cold, 0.75 at the best corner
    * - nonlinearity at 4.5 V
      - all five
-     - 0.121 % (ss_cold)
+     - 0.195 % (ss_cold)
      - 0.116 %
    * - recovery_frames
      - tt, ss_cold
@@ -758,11 +766,17 @@ with ``signoff sim signoff/heskim.toml BENCH --corner ...``. Every one is met.
      - 6.50
    * - model_agreement and fpn_reduction
      - tt
-     - 0.271 and 10.1
+     - 0.317 and 11.3
      - 0.563 and 8.23
 
-The over-subtraction at 150 nA and ff_hot grew by 0.5 nA, so the stretch row, which gates
-nothing, reads 0.54 at ff_hot and 200 nA against its 0.5.
+The over-subtraction at 150 nA and ff_hot grew by 0.6 nA, so the stretch row, which gates
+nothing, reads 0.57 at ff_hot and 200 nA against its 0.5.
+
+The seven more devices of cmi_mirror and their extracted parasitics cost every bench a
+little CPU time. One sigma run at tt (``signoff sim signoff/heskim.toml sigma --corner tt
+--samples 0``, user plus system time) took 19.2 to 20.0 s on commit 1475663 against 17.3
+to 19.9 s on commit 56316e9, in three alternating pairs on a shared machine, so about 1 s
+or 5 % more.
 
 cmi_mirror on one centroid
 --------------------------
