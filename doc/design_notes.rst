@@ -766,11 +766,16 @@ with ``signoff sim signoff/heskim.toml BENCH --corner ...``. Every one is met.
      - 6.50
    * - model_agreement and fpn_reduction
      - tt
-     - 0.317 and 11.3
-     - 0.563 and 8.23
+     - 0.317 and 10.2 (tt and fs_cold, all five corners)
+     - 0.563 and 7.15
 
 The over-subtraction at 150 nA and ff_hot grew by 0.6 nA, so the stretch row, which gates
 nothing, reads 0.57 at ff_hot and 200 nA against its 0.5.
+
+The planted fault of the model follows the new units: the copy units drawn at w=0.42
+l=2.24, the W/L of the sink units at an eightieth of their area. With it the FPN reduction
+falls to 1.47 to 5.08 at the five corners (``signoff run signoff/heskim.toml --only faults``
+on commit 1475663), so the fault is caught at each.
 
 The seven more devices of cmi_mirror and their extracted parasitics cost every bench a
 little CPU time. One sigma run at tt (``signoff sim signoff/heskim.toml sigma --corner tt
