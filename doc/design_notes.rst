@@ -716,6 +716,11 @@ command above on commit 7baa1ec), and with 100 nA 0.221 and 0.218 % (the same co
 the units at w=5 l=20). The zero-signal frame is the one that moves. The dumps were taken out, and the design holds the 75 nA keep-alive on the 75 um2
 units (commit 1475663, the circuit of the fourth line of the table).
 
+A second draw of the same design (the sigma command above with ``--seed 1``, on commit
+dfb8435) reads a mean of -1.39 and -2.40 nA with a sigma of 1.73 and 1.77 nA, and a row
+figure of -6.57 to +3.80 and -7.71 to +2.91 nA at tt and ff_hot, so the sigma of the
+design lies near 1.5 to 1.8 nA and the draws of 30 samples move it by about a tenth.
+
 The row is missed and stays pending. With the keep-alive term at about 1 nA, the x1 term
 (2.3 and 2.8 nA sigma, correlated -0.72 with the memory term) and the over-subtraction of
 the memory and return (-2.0 nA at tt, -2.9 nA at ff_hot) set the row. The first needs a
