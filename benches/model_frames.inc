@@ -37,9 +37,10 @@ xshift_tsel L_TSEL TSEL5 TSELB5 VDDD VDD 0 level_shifter
 
 * blocks as cells/heskim.sp wires them, with sense sources at the memory ports
 xbias EN5 ENB5 NB NC PB PC VDD 0 bias
+xfilter PB PBF NB VDD 0 bias_filter
 xamplifier VREF XIN NG NB NC PB PC VDD 0 cmi_amplifier
 xinput DET TESTIN XIN ND NG VREF KA5 KAB5 TSEL5 TSELB5 NB NC VDD 0 cmi_input
-xmirror ND ND X1 X5 PB VDD 0 cmi_mirror
+xmirror ND ND X1 X5 PBF VDD 0 cmi_mirror
 xmemory X5M SUBM MEM5 MEMB5 DUMP5 DUMPB5 SUB5 SUBB5 NB NC VDD 0 memory
 xreturn SUBOUT XRET NB NC VDD 0 mirror_1to5
 vx5_sense X5 X5M 0

@@ -417,10 +417,20 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
      - Noise row at the five corners: 0.82 to 1.22 mV (ff_hot), met
        (``sim noise`` on commit bce390c). The aim of 1.2 mV is missed by 18 uV at ff_hot.
    * - N19
-     - SPREADTEXT
+     - The residual's mismatch spread at 150 nA, 30 fixed-seed samples: mean -1.26 and
+       -1.93 nA, sigma 3.20 and 3.43 nA at tt and ff_hot, with 11 and 15 samples beyond the
+       3 nA floor of the residual limit. The keep-alive sink less its copy spread by 2.30
+       and 2.64 nA, x1 over the diode by 2.41 and 3.06 nA, and the memory and return by
+       1.72 and 1.58 nA with a mean of -1.23 and -2.03 nA.
      - high
-     - SPREADFIX
-     - SPREADRUN
+     - Keep-alive at 75 nA on sink and copy units of 75 um2 (w=3.75 l=20), which cut the
+       keep-alive term to 0.97 and 1.05 nA. Row residual_spread_150n, open: x1 against its
+       diode and the memory's over-subtraction remain.
+     - ``signoff sim signoff/heskim.toml sigma --corner tt,ff_hot --samples 30 --at
+       background=150n`` before (commit e5d7147) and on the circuit of commit 1475663:
+       sigma 1.54 and 1.60 nA, mean -1.72 and -2.75 nA, three-sigma range -6.33 to +2.90
+       and -7.57 to +2.06 nA. Residual sigma at 500 nA 0.52 % (fs_cold), nonlinearity
+       0.195 % (ss_cold).
    * - N20
      - The bias reference set the sampled noise, 1.20 of 1.62 mV at ff_hot. Giving each
        block its own bias instance showed that 1.10 mV came through PB into the follower
@@ -459,10 +469,14 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
      - ``sim model`` at the five corners (commit cd01af7): 5.99 (ff_hot) to 7.66 against
        the dark spread alone, 7.15 to 8.99 in the row.
    * - N24
-     - MIRRORTEXT
+     - cmi_mirror was drawn as one row in which the diode sat one pitch off the x5 centroid,
+       so a linear gradient entered x5 over the diode, the ratio that the memory stores.
      - low
-     - MIRRORFIX
-     - MIRRORRUN
+     - Each unit is two series halves in two rows of seven, the upper row reversed, so the
+       diode, x1 and x5 share one centroid (2463 um2).
+     - ``signoff run signoff/heskim_core.toml`` on commits dcb4491 and 1475663: SIGNOFF
+       PASS, zero DRC errors in KLayout and Magic, LVS match, x5 ratio within 0.0001 %,
+       both faults caught. Nonlinearity at tt 0.076 % against 0.029 %.
    * - N25
      - The loop rows run with the keep-alive on, about 110 nA in MIN at their 20 nA point.
        The least MIN current of a frame, 38 nA in memorise at 100 nA of background, had no

@@ -94,17 +94,21 @@ simulates their extracted netlists.
    * - bias
      - beta multiplier on res_high_po (about 250 nA in the core by design), start-up, power-down from EN; unit
        nets NB, NC, PB, PC for 25 nA NMOS and PMOS units
+   * - bias_filter
+     - PB through 250 kOhm and 7 pF returned to VDD onto PBF, the follower bias of cmi_mirror,
+       with a clamp that brings PBF down after enable
    * - cmi_amplifier
      - PMOS-input folded cascode with a wide input pair in weak inversion and long, low-gm
        sinks, 2 pF compensation with a 150 kOhm zero resistor, and a follower that holds NG
        where a copy of MIN on VREF would carry about 4 nA
    * - cmi_input
-     - MIN, the switched 100 nA keep-alive sink, Sdet, the test path through 0.5 MOhm and the
+     - MIN, the switched 75 nA keep-alive sink on four 75 um2 units, Sdet, the test path through 0.5 MOhm and the
        1 MOhm TEST shunt
    * - cmi_mirror
-     - seven 30 um2 PMOS units with cascodes (diode side, x1, five for x5); the unit gates are
-       driven by a PMOS follower from ND (its gate is the port SENSE, tied to ND in the channel)
-       biased at 2 uA, with a 0.17 pF pole capacitor on ND
+     - seven 30 um2 PMOS units, each two halves in series, with cascodes (diode side, x1,
+       five for x5); the unit gates are driven by a PMOS follower from ND (its gate is the
+       port SENSE, tied to ND in the channel) biased at 2 uA from PBF, with a 0.17 pF pole
+       capacitor from ND to VDD
    * - skim
      - self-cascode PMOS, 0 to 1 uA into XIN
    * - memory
@@ -115,6 +119,7 @@ simulates their extracted netlists.
    * - integrator
      - 3 pF MIM, reset switch, CMOS sample switch onto 300 fF with half-size dummies that two
        local inverters switch after it, PMOS follower in its own well, keep-alive copy on VINT
+       (four units matched to the sink's)
    * - level_shifter
      - 1.8 V to 5 V cross-coupled shifter with buffered true and complement outputs
 
@@ -166,9 +171,9 @@ Testbenches
      - residual_ratio, invalid_frames
      - one background, frames 0 to 3 plain and frame 4 with a known 200 nA signal for the gain
    * - sigma
-     - residual_pct
-     - three frames at 500 nA, frame 2 read with the gain expected from the capacitors and
-       the follower, one mismatch sample a run
+     - residual_pct, residual_na and the residual's terms
+     - three frames at 500 nA (or the background of the row), frame 2 read with the gain
+       expected from the capacitors and the follower, one mismatch sample a run
    * - linearity
      - nonlinearity_pct
      - 0 to 500 nA of signal over 500 nA in six frames, at 4.5 V
@@ -191,9 +196,14 @@ Testbenches
      - phase_margin_deg
      - cmi_mirror gate-drive loop opened at SENSE, at 20 nA and at 1.6 uA
    * - noise
-     - output_mv and its terms
-     - .noise at the memorise and integrate operating points; measure/noise.py integrates
-       the spectra over the window, adds sampled kT/C and splits the sampled term by device
+     - output_mv and its terms, output_with_shot_mv
+     - .noise at the memorise and integrate operating points with the kit's capacitors read
+       at the corner; measure/noise.py integrates the spectra over the window, adds sampled
+       kT/C, splits the sampled term by block, and prints the background's shot noise apart
+   * - supply
+     - ripple_change_mv
+     - 10 mV of sine on VDD from h10 of frame 3 at 500 nA, VSKIM following VDD; the largest
+       change of frames 3 to 5 from frame 2, read on a clean supply
    * - power
      - power_uw
      - both supplies over one frame at 1 uA
@@ -375,8 +385,8 @@ and signoff/heskim_core.toml holds them to zero DRC errors in KLayout and Magic,
 match in netgen, and one row on each block alone. The unit arrays are common-centroid with
 dummies at both ends tied to the supply. In mirror_1to5 the units form two rows of six, and
 each unit's halves are mirrored about the centre, so every unit, the output included, shares
-one centroid. In cmi_mirror the five x5 units are centred on the row and the diode and x1
-units sit one pitch either side of the centre. The memory's switch and its half-size
+one centroid. cmi_mirror is built the same way, in two rows of seven halves, so the diode,
+x1 and the x5 group share one centroid. The memory's switch and its half-size
 dummies are mirrored about the well edge beside the memory transistor, and the hold node is
 joined on a short bar under the switch so that no signal track runs beside it.
 
@@ -387,8 +397,8 @@ joined on a short bar under the switch so that no signal track runs beside it.
      - Size (um)
      - Area (um2)
    * - cmi_mirror
-     - 57.03 x 37.98
-     - 2166
+     - 57.03 x 43.18
+     - 2463
    * - memory
      - 83.88 x 34.38
      - 2884
