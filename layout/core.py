@@ -523,7 +523,7 @@ def memory():
         ("xsp", "p", 0.84, 0.5, "MG", "MEMB5", "M", 1),
         ("xdp", "p", 0.42, 0.5, "MG", "MEM5", "MG", 1),
         ("xdn", "n", 0.42, 0.5, "MG", "MEMB5", "MG", 1),
-        ("xsn", "n", 0.84, 0.5, "MG", "MEM5", "M", 1),
+        ("xsn", "n", 0.92, 0.5, "MG", "MEM5", "M", 1),
         ("xmem", "n", 4, 20, "VSS", "MG", "D", 1),
         ("xcas", "n", 20, 4, "D", "VC", "K", 1),
         ("xshd", "n", 2, 1, "K", "VS", "M", 1),
@@ -641,11 +641,13 @@ def memory():
         d.wire("m1", [(line, 0.005), (line, 21.905)], 0.3)
 
     # capacitors over the right of the row on one bottom plate on VSS
+    # The plate reaches over the tracks of D, K, M, X5, DMP and SUBOUT, so they see VSS
+    # and not the hold node's top plate.
     left = hold_end + 1.8
     hold_top, _ = d.mim(left, 0.5, 22.4, 22.4)
     bias_top, _ = d.mim(left + 23.24, 0.5, 10.0, 10.0)
     shield_top, _ = d.mim(left + 34.08, 0.5, 10.0, 10.0)
-    d.rect("m3", left - 0.2, -0.3, left + 44.28, 23.1)
+    d.rect("m3", left - 0.2, -0.3, left + 44.28, track_y["SUBOUT"] + 0.35)
     d.via(left + 0.5, 0.005, "m1", "m3")
 
     # hold capacitor to the bar beside the memory transistor, the others up to their tracks
