@@ -1205,3 +1205,220 @@ commit dcb4491 passed with zero DRC errors in KLayout and Magic, an LVS match fo
 cells, the x5 ratio within 0.0001 % at tt, ss_cold and ff_hot, and both layout faults caught.
 The series halves changed the nonlinearity at tt from 0.029 to 0.076 % (``signoff sim
 signoff/heskim.toml linearity --corner tt --at vdd=4.5`` on commit dcb4491).
+
+Memory hold step at low backgrounds
+-----------------------------------
+
+The over-subtraction at 150 nA was split again in the waveforms. The residual deck at
+150 nA was rerun with the memory's nodes and the currents of xmem, the SUB switches, the x5
+and diode cascodes of cmi_mirror and the output and trickle of mirror_1to5 saved (the run
+deck of ``signoff sim signoff/heskim.toml residual --corner tt,ss_cold,ff_hot --at
+background=150n``, frame 2). Each term is in nA at the input, positive for
+over-subtraction. The x5 term is x5 less five times MIN at h9, the hold term the memory's
+change from h9 to the integration average over five, the 1:5 term the output less a fifth
+of the diode current, and the trickle term a fifth of the trickle less the return's output
+at h9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - x5 over five times MIN
+     - +0.10
+     - -0.08
+     - +0.32
+   * - Hold step
+     - +1.00
+     - +0.60
+     - +1.26
+   * - 1:5 ratio
+     - +0.21
+     - +0.13
+     - +0.40
+   * - Trickle
+     - -0.13
+     - -0.13
+     - -0.36
+   * - MEM opening step on MG (mV)
+     - 1.25
+     - 1.07
+     - 1.06
+   * - SUB closing step on MG (mV)
+     - 0.74
+     - 0.58
+     - 1.20
+
+The ff_hot column is commit 9906f34, the other two the same circuit with the capacitor
+plate change below. The hold step is the largest term at every corner. x5 matches the diode
+of cmi_mirror within 0.01 %, so the x5 term is the diode carrying 0.3 nA more than MIN at
+ff_hot, outside the memory. The 1:5 term follows the drain of the output cascode (K5, held
+near 2.6 V by xs5) against the diode cascodes' drains on G, 1.72, 1.10 and 0.52 V apart at
+ff_hot, tt and ss_cold. The sum leaves about 1 nA at ff_hot that the XIN balance at h9
+carries (the detector shunt and the input node).
+
+The SUB closing step comes from wiring. M rises by 3.3 V (from MG to SUBOUT) when SUB
+closes, and the extraction has 0.30 fF from M and 0.20 fF from K to MG. With those two
+capacitors removed from the extracted netlist the step fell to 0.23 mV and the residual
+from -2.37 to -1.82 nA (ff_hot, 150 nA). Each switch alone extracts 0.085 fF between its
+terminals across the gate, so most of the M coupling lies in the CMOS switch itself, and
+the K coupling comes in through the hold capacitor's connection.
+
+The MEM opening step follows the phase drivers. MEMB5 reaches 5 V about 0.3 ns before
+MEM5 starts to fall, with edges of about 0.3 ns, so the dummies turn on while the switch
+still conducts, and the step is positive at all three corners although the half-size
+dummies cancel it within 0.1 % on the ideal 10 ns phases of the memory bench.
+
+Two changes were kept (commit ee6bb32). The switch nfet is 0.92 um wide against the
+0.42 um dummy, which cut the MEM opening step by 0.2 to 0.4 mV at the three corners, and
+the memory bench's held error moved from -0.10 to +0.05 % to -0.57 to -0.53 %. The
+capacitors' bottom plate on VSS now reaches over the tracks of D, K, M, X5, DMP and
+SUBOUT, which took M to MG from 0.30 to 0.23 fF. The drawn core passes
+(``signoff run signoff/heskim_core.toml`` on commit ee6bb32: DRC, LVS, the four rows and
+both faults). After the change the split at 150 nA reads as follows (same runs, commit
+ee6bb32).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Hold step
+     - +0.83
+     - +0.46
+     - +0.93
+   * - MEM opening step on MG (mV)
+     - 0.97
+     - 0.85
+     - 0.66
+   * - SUB closing step on MG (mV)
+     - 0.76
+     - 0.60
+     - 1.00
+
+Five other attempts were tried and dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+     - Run
+   * - Dummies driven from MEM5 through local inverters, after the switch
+     - MEM opening step 1.36 mV at ff_hot, against 1.06 mV
+     - residual deck, ff_hot, 150 nA, inverters added to the extracted netlist of 9906f34
+   * - nfet switch and dummy alone
+     - MEM opening step 0.40, 0.72 and 0.66 mV at ff_hot, tt and ss_cold, but the memory
+       bench's held error -1.31 to -1.57 %, beyond its 1 %
+     - residual deck at 150 nA with the pfet pair taken out of the extracted netlist, and
+       ``signoff run signoff/heskim_core.toml`` with it drawn out, on 9906f34
+   * - Switch of 1.0 um against the 0.42 um dummy
+     - MEM opening step 0.29, 0.72 and 0.66 mV at ff_hot, tt and ss_cold, with the memory
+       bench's held error near -1.1 % by the slope between 0.84 and 0.92 um
+     - residual deck at 150 nA, extracted netlist edited
+   * - Hold capacitor of 2 pF
+     - MEM opening step 0.80, 0.64 and 0.76 mV at tt, ss_cold and ff_hot, but frame 1 read
+       126 and 164 mV at tt and ss_cold and frame 3 at ss_cold 5.0 mV against 1.7 mV in
+       frame 2, so memorise no longer settles by the first valid frame
+     - ``signoff sim signoff/heskim.toml residual --corner tt,ss_cold,ff_hot --at
+       background=150n``, w=44.8 l=22.4, on 9906f34 with the plate change
+   * - Switch as two in series, MID floating
+     - M to MG 0.05 fF, but MEM opening step 2.5 to 3.5 mV, residual 1.07 of the limit at
+       ff_hot, and the memory bench's held error -3.7 to -4.7 %
+     - the same residual command and the core sign-off, on ee6bb32 with the series pair
+
+The residual across the range, frame 2 in nA with its ratio to the limit, before and after
+(``signoff sim signoff/heskim.toml residual --corner tt,ss_cold,ff_hot --at
+background=100n,150n,200n,500n,1u`` on commits 9906f34 and ee6bb32):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Background
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - 100 nA
+     - +0.39 (0.13)
+     - +0.56 (0.19)
+     - +1.49 (0.50)
+     - +1.63 (0.54)
+     - -0.26 (0.09)
+     - -0.07 (0.02)
+   * - 150 nA
+     - -1.43 (0.48)
+     - -1.19 (0.40)
+     - +0.08 (0.03)
+     - +0.27 (0.09)
+     - -2.37 (0.79)
+     - -2.08 (0.69)
+   * - 200 nA
+     - -1.69 (0.42)
+     - -1.41 (0.35)
+     - -0.35 (0.09)
+     - -0.11 (0.03)
+     - -2.18 (0.55)
+     - -1.84 (0.46)
+   * - 500 nA
+     - -2.40 (0.24)
+     - -1.99 (0.20)
+     - -1.09 (0.11)
+     - -0.77 (0.08)
+     - -2.50 (0.25)
+     - -1.96 (0.20)
+   * - 1 uA
+     - -3.55 (0.18)
+     - -3.10 (0.16)
+     - -2.27 (0.11)
+     - -1.95 (0.10)
+     - -3.57 (0.18)
+     - -2.99 (0.15)
+
+Every point moved towards zero by 0.2 to 0.6 nA except the 100 nA points, which under-subtract
+and rose by 0.15 to 0.2 nA, so at these three corners the stretch row reads 0.54 at ss_cold
+and 100 nA against 0.55 at ff_hot and 200 nA before. The other rows that the change could move, on commit
+ee6bb32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Command
+     - Before (9906f34)
+     - After (ee6bb32)
+   * - invalid_frames
+     - the residual command above
+     - 1
+     - 1
+   * - recovery_frames
+     - ``signoff sim signoff/heskim.toml recovery --corner tt``
+     - 1
+     - 1
+   * - nonlinearity at 4.5 V
+     - ``signoff sim signoff/heskim.toml linearity --corner ss_cold --at vdd=4.5``
+     - 0.196 %
+     - 0.196 %
+   * - residual_sigma at 500 nA, 30 samples
+     - ``signoff sim signoff/heskim.toml sigma --corner fs_cold --samples 30 --at
+       background=500n``
+     - 0.675 %
+     - 0.676 %
+   * - residual_spread_150n, mean and sigma
+     - ``signoff sim signoff/heskim.toml sigma --corner tt,ff_hot --samples 30 --at
+       background=150n``
+     - -1.19 and 1.82 nA at tt, -2.26 and 1.87 nA at ff_hot
+     - -0.95 and 1.82 nA at tt, -1.97 and 1.87 nA at ff_hot
+
+The spread row reads -6.42 to +4.51 nA at tt and -7.57 to +3.64 nA at ff_hot and stays
+missed. The sigma did not move, because the switch keeps its draws. What is left of the
+hold step is the SUB closing step, which a switch that keeps its M terminal away from MG
+would remove, and the MEM opening step, which needs the dummies to switch in step with the
+switch. The 1:5 ratio needs K5 to follow G, for example with the gate of xs5 taken from a
+follower on SUBOUT instead of NC.
