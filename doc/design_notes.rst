@@ -1417,8 +1417,19 @@ ee6bb32:
      - -0.95 and 1.82 nA at tt, -1.97 and 1.87 nA at ff_hot
 
 The spread row reads -6.42 to +4.51 nA at tt and -7.57 to +3.64 nA at ff_hot and stays
-missed. The sigma did not move, because the switch keeps its draws. What is left of the
-hold step is the SUB closing step, which a switch that keeps its M terminal away from MG
-would remove, and the MEM opening step, which needs the dummies to switch in step with the
-switch. The 1:5 ratio needs K5 to follow G, for example with the gate of xs5 taken from a
-follower on SUBOUT instead of NC.
+missed. The sigma did not move, because the switch keeps its draws.
+
+The 1:5 term is mostly settling, not ratio. When SUB closes, M takes charge from SUBOUT,
+which falls by about 0.4 V and recovers over the next 2 us. At h12 the return output is
+still 5.0 nA (tt) and 7.0 nA (ff_hot) above its final value, and it settles with a time
+constant near 0.4 us, while from 2 us into integration the output is within 0.05 and
+0.20 nA of a fifth of the diode current (the residual deck at 150 nA on commit ee6bb32).
+Two changes to mirror_1to5 were tried on that deck's extracted netlist and dropped. The
+gate of xs5 on a follower from SUBOUT, which brought K5 within 0.2 V of G, took the 1:5
+term from 0.41 to 0.37 nA at ff_hot and from 0.21 to 0.18 nA at tt. xrb halved to 200 kOhm
+left the term where it was (0.47 nA at ff_hot).
+
+What is left of the hold step is the SUB closing step, which a switch that keeps its M
+terminal away from MG would remove, and the MEM opening step, which needs the dummies to
+switch in step with the switch. The return term needs M brought near SUBOUT before SUB
+closes, so that SUBOUT does not fall.
