@@ -1254,9 +1254,9 @@ at h9.
 The ff_hot column is commit 9906f34, the other two the same circuit with the capacitor
 plate change below. The hold step is the largest term at every corner. x5 matches the diode
 of cmi_mirror within 0.01 %, so the x5 term is the diode carrying 0.3 nA more than MIN at
-ff_hot, outside the memory. The 1:5 term follows the drain of the output cascode (K5, held
-near 2.6 V by xs5) against the diode cascodes' drains on G, 1.72, 1.10 and 0.52 V apart at
-ff_hot, tt and ss_cold. The sum leaves about 1 nA at ff_hot that the XIN balance at h9
+ff_hot, outside the memory. The drain of the output cascode (K5, held near 2.6 V by xs5)
+sits 1.72, 1.10 and 0.52 V below the diode cascodes' drains on G at ff_hot, tt and
+ss_cold, but that explains little of the 1:5 term, as the end of this note shows. The sum leaves about 1 nA at ff_hot that the XIN balance at h9
 carries (the detector shunt and the input node).
 
 The SUB closing step comes from wiring. M rises by 3.3 V (from MG to SUBOUT) when SUB
