@@ -11,7 +11,7 @@ xshd M VS K VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ small
 xcm MG VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF hold capacitor
 
 * sampling switch and dummies
-xsn M MEM5 MG VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.92 l=0.5 ad=0.46 as=0.46 pd=2.84 ps=2.84 $ a little over twice the dummy, see the design notes
+xsn M MEM5 MG VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.92 l=0.5 ad=0.46 as=0.46 pd=2.84 ps=2.84 $ over twice the dummy, because MEMB5 turns the dummies on before MEM5 falls and a 2:1 pair left 1.1 mV on MG
 xsp M MEMB5 MG VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.42 as=0.42 pd=2.68 ps=2.68 $ complementary charge
 xdn MG MEMB5 MG VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ half-size dummy
 xdp MG MEM5 MG VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ half-size dummy
