@@ -13,16 +13,20 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold"]
 BACKGROUNDS = ["100n", "150n", "200n", "300n", "400n", "500n", "700n", "1u"]
 SIGNALS = [0, 100, 200, 300, 400, 500]
 NOISE_TERMS = [
-    ("term_sampled_pair_mv", "amplifier pair"),
-    ("term_sampled_sinks_mv", "amplifier sinks"),
-    ("term_sampled_amplifier_other_mv", "amplifier, other"),
+    ("term_sampled_bias_mv", "bias"),
+    ("term_sampled_amplifier_mv", "amplifier"),
+    ("term_sampled_skim_mv", "skim"),
     ("term_sampled_min_mv", "MIN"),
     ("term_sampled_mirror_mv", "input mirror"),
-    ("term_sampled_rest_mv", "sampled, rest"),
+    ("term_sampled_memory_mv", "memory"),
+    ("term_sampled_return_mv", "1:5 mirror"),
+    ("term_sampled_shunt_mv", "detector shunt"),
+    ("term_sampled_bench_mv", "bench sources"),
     ("term_sampled_ktc_mv", "memory kT/C"),
     ("term_integrated_mv", "integrated"),
     ("term_reset_sample_ktc_mv", "reset and sample kT/C"),
     ("term_follower_mv", "follower"),
+    ("term_sampled_shot_mv", "background shot, apart"),
 ]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
