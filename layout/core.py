@@ -248,6 +248,36 @@ def units_to_cascodes(d, unit_x, unit_top, stub_x, riser_x, first_row, second_ro
         d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
 
 
+def split_unit_rows(d, columns, rows, w, l, left_dummy, right_dummy, lower_order):
+    """Two rows of unit halves, each unit's upper half placed mirrored about the array centre
+    from its lower half and joined to it on met2 between the rows; returns the upper order
+    and the two gate columns."""
+    upper_order = lower_order[::-1]
+    for y in rows:
+        unit_row(d, columns, y, w, l, left_dummy, right_dummy)
+    for x in (left_dummy + w + 0.32, right_dummy - 0.32):
+        d.wire("m1", [(x, rows[0] - 0.145), (x, rows[1] + l + 0.145)], 0.3)
+
+    # join the unit gates of both rows on each side
+    gate_left, gate_right = columns[0] - 0.32, columns[-1] + w + 0.32
+    for x in (gate_left, gate_right):
+        d.wire("m1", [(x, rows[0] + l / 2), (x, rows[1] + l / 2)], 0.3)
+
+    # join each unit's halves between the rows
+    lower_top = rows[0] + l + 0.145
+    upper_bottom = rows[1] - 0.145
+    for unit in range(len(lower_order)):
+        track = lower_top + 0.65 + 0.6 * unit
+        x_low = columns[lower_order.index(unit)] + 0.45
+        x_high = columns[upper_order.index(unit)] + w - 0.45
+        d.wire("m1", [(x_low, lower_top), (x_low, track)], 0.3)
+        d.wire("m1", [(x_high, upper_bottom), (x_high, track)], 0.3)
+        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
+        d.via(x_low, track, "m1", "m2")
+        d.via(x_high, track, "m1", "m2")
+    return upper_order, gate_left, gate_right
+
+
 def mirror_1to5():
     d = Drawing("mirror_1to5")
     unit_w, unit_l = 2.0, 15.0
@@ -258,30 +288,7 @@ def mirror_1to5():
     # Place each unit's upper half mirrored about the array centre from its lower half,
     # so the five diode units and the output unit share one centroid.
     lower_order = [0, 1, 2, 5, 3, 4]
-    upper_order = lower_order[::-1]
-
-    for y in rows:
-        unit_row(d, columns, y, unit_w, unit_l, left_dummy, right_dummy)
-    for x in (left_dummy + unit_w + 0.32, right_dummy - 0.32):
-        d.wire("m1", [(x, rows[0] - 0.145), (x, rows[1] + unit_l + 0.145)], 0.3)
-
-    # join the unit gates of both rows on each side
-    gate_left, gate_right = columns[0] - 0.32, columns[-1] + unit_w + 0.32
-    for x in (gate_left, gate_right):
-        d.wire("m1", [(x, rows[0] + unit_l / 2), (x, rows[1] + unit_l / 2)], 0.3)
-
-    # join each unit's halves across the lower channel
-    lower_top = rows[0] + unit_l + 0.145
-    upper_bottom = rows[1] - 0.145
-    for unit in range(6):
-        track = lower_top + 0.65 + 0.6 * unit
-        x_low = columns[lower_order.index(unit)] + 0.45
-        x_high = columns[upper_order.index(unit)] + 1.55
-        d.wire("m1", [(x_low, lower_top), (x_low, track)], 0.3)
-        d.wire("m1", [(x_high, upper_bottom), (x_high, track)], 0.3)
-        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
-        d.via(x_low, track, "m1", "m2")
-        d.via(x_high, track, "m1", "m2")
+    upper_order, gate_left, gate_right = split_unit_rows(d, columns, rows, unit_w, unit_l, left_dummy, right_dummy, lower_order)
 
     # cascodes: c0 c1 c2 and xs5 in the first row, c3 c4 c5 in the second
     casc_w, casc_l = 8.0, 4.0
@@ -384,29 +391,7 @@ def cmi_mirror():
     # half mirrored about the array centre, so the diode, x1 and the five x5 units share
     # one centroid. The diode and x1 sit next to the centre in each row.
     lower_order = [2, 3, 0, 4, 1, 5, 6]
-    upper_order = lower_order[::-1]
-    for y in rows:
-        unit_row(d, columns, y, unit_w, unit_l, left_dummy, right_dummy)
-    for x in (left_dummy + unit_w + 0.32, right_dummy - 0.32):
-        d.wire("m1", [(x, rows[0] - 0.145), (x, rows[1] + unit_l + 0.145)], 0.3)
-    gate_left, gate_right = columns[0] - 0.32, columns[-1] + unit_w + 0.32
-
-    # join the unit gates of both rows on each side
-    for x in (gate_left, gate_right):
-        d.wire("m1", [(x, rows[0] + unit_l / 2), (x, rows[1] + unit_l / 2)], 0.3)
-
-    # join each unit's halves between the rows
-    lower_top = rows[0] + unit_l + 0.145
-    upper_bottom = rows[1] - 0.145
-    for unit in range(7):
-        track = lower_top + 0.65 + 0.6 * unit
-        x_low = columns[lower_order.index(unit)] + 0.45
-        x_high = columns[upper_order.index(unit)] + unit_w - 0.45
-        d.wire("m1", [(x_low, lower_top), (x_low, track)], 0.3)
-        d.wire("m1", [(x_high, upper_bottom), (x_high, track)], 0.3)
-        d.wire("m2", [(x_low, track), (x_high, track)], 0.3)
-        d.via(x_low, track, "m1", "m2")
-        d.via(x_high, track, "m1", "m2")
+    upper_order, gate_left, gate_right = split_unit_rows(d, columns, rows, unit_w, unit_l, left_dummy, right_dummy, lower_order)
 
     # cascodes: c0 c1 c2 c3 in the first row, c4 c5 c6 above with their sources on top
     casc_w, casc_l = 8.0, 4.0
