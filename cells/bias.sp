@@ -8,6 +8,12 @@ Xncore1 nref nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 
 Xncore2 pref nref src VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21 m=8 $ K = 8 against ncore1; m averages the mismatch as eight units would
 Xrcore src VSS VSS sky130_fd_pr__res_high_po w=0.35 l=360 $ sets 250 nA, tuned at tt
 
+* tie the core lines to their rails above 100 kHz
+* Capacitance on pref to VSS let it lag supply ripple, and every copy then carried it
+* into PB, PC and NC.
+Xcpref pref VDD sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+Xcnref nref VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+
 * make NB and NC
 Xpcopy NC pref VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9 m=2 $ copies of pcore2, 500 nA
 Xrnc NC NB VSS sky130_fd_pr__res_high_po w=0.35 l=600 $ 0.3 V at 500 nA
