@@ -955,6 +955,106 @@ the 1:5 mirror all kept off the ripple, the bias, amplifier and cmi_mirror alone
 3.20 mV, and those four blocks off give 5.07 mV, so both groups need about a factor of five.
 No change tried reaches the 1.0 mV of the row, so it stays open with the figures above.
 
+The AC deck was then read node by node, with each line compared with the rail that its
+devices are referred to. Three causes were found in the blocks around the mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Reading per volt on VDD at 800 kHz
+     - Fix
+   * - The skim's output device (80 um) puts its drain junction and overlap, both to the
+       VDD well, on XIN
+     - skim share 3.6 mV of the output change
+     - output device at w=8, which keeps it 24 times the stack's W/L
+   * - TSELB5 holds the detector switch's gate at VDD, and the switch's channel couples it
+       into XIN and DET
+     - TSEL shifter share 1.4 mV
+     - the switch gate is fed through 500 kOhm and held by 2 pF to VSS, so it stays on VSS
+       above 200 kHz, with a small NMOS on TSEL5 that opens the switch at once
+   * - The bias core's pref lags VDD by 6 % (the drains of ncore2 load it to VSS), and the
+       copies carry it into PC (0.59 V), PB (0.94 V), NC (0.28 V) and SG (0.16 V)
+     - the amplifier's tail current moves by 0.93 uA, only partly cancelled by its sinks
+     - 1 pF from pref to VDD and 1 pF from nref to VSS in the bias cell
+
+Attempts, each a run of the supply bench with the change in the cells:
+
+5. The skim's output device at w=8 and the filtered detector switch gate (commit
+   41a8717): 0.894, 3.30 and 3.91 mV at 100 kHz, 800 kHz and 1.37 MHz at tt, against 0.89
+   and 6.35 mV at 100 kHz and 800 kHz before (``signoff sim signoff/heskim.toml supply
+   --corner tt --at ripple_frequency=100k,800k,1.37meg``, and on commit 9906f34 at 800k).
+6. With the bias core's lines held to their rails as well (commit cb95cfb): 0.691, 2.67
+   and 2.90 mV at the same points. The sweep below was run on this commit
+   (``signoff sim signoff/heskim.toml supply --corner tt,ff_hot --at
+   ripple_frequency=100k,300k,600k,800k,1meg,1.37meg,2meg``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - tt (mV)
+     - ff_hot (mV)
+   * - 100 kHz
+     - 0.69
+     - 0.77
+   * - 300 kHz
+     - 2.29
+     - 2.72
+   * - 600 kHz
+     - 2.08
+     - 2.29
+   * - 800 kHz
+     - 2.67
+     - 3.43
+   * - 1 MHz
+     - 2.57
+     - 2.83
+   * - 1.37 MHz
+     - 2.90
+     - 3.00
+   * - 2 MHz
+     - 0.54
+     - 1.34
+
+The worst point is still 800 kHz at ff_hot, so the row keeps its two frequencies. At tt the
+1.37 MHz point now reads slightly above 800 kHz.
+
+The other rows that these changes can move were run on commit cb95cfb at tt, ss_cold and
+ff_hot. The bias reference now settles sooner, because the capacitor on pref carries PB
+down with VDD at enable: the startup row reads 6.06 us at ss_cold against 9.27 us before
+(``sim startup``, on commit 41a8717 before the bias change). Noise reads 1.13 mV at ff_hot
+against 1.22 mV, and at tt the skim and bias terms fell from 0.36 and 0.21 mV to 0.21 and
+0.17 mV (``sim noise`` on commit 9906f34 and cb95cfb). The residual
+at 150 nA reads 0.768 of its limit at ff_hot. Phase margins are 79.1 degrees at worst for
+the input loop (iin=20n, ff_hot, 78.3 degrees before), 74.1 degrees in memorise and 60.5 degrees for the
+gate-drive loop (mirror_current=1.6u, ff_hot). Nonlinearity is 0.196 % at ss_cold and
+4.5 V, the detector bias change 1.10 mV at ss_cold, power 70.5 uW at tt, and the test mode
+memory error ratio 0.49 at tt (0.49 before). The residual at 100 nA and 150 nA stays within
+0.03 of the earlier figures at the three corners, and the detector bias change is
+unchanged.
+
+With these changes the remaining ripple sits mostly in cmi_mirror. Per volt on VDD at
+800 kHz on commit cb95cfb, MIN carries 94 nA. Of the currents into XIN, the detector
+capacitance takes 82 nA (XIN moves by 14 mV), the 1:5 return gives 37 nA, the skim 24 nA
+and the amplifier's input pair 21 nA. The gate line G must then move 0.12 V against VDD so
+that the diode carries MIN's share, and ND follows G through the follower. The capacitor
+on ND therefore sees 0.11 V and carries about 90 nA more, in phase with MIN's current, so
+x5 carries about seven times MIN's ripple (0.70 uA). Holding every bias line of the AC deck
+ideal (PB, PC, NB, NC and the amplifier's SG, CB, FLOOR and PD on 1 nF to their rails)
+still leaves 3.1 mV once the skim and the switch gate are changed, so the rest needs either a change in
+the cmi_mirror gate drive (for example a smaller share of ND capacitance referred to the
+loop's own output, or a faster gate-drive loop) or a lower injection at XIN from the 1:5
+return.
+
+Changes screened in the AC deck of commit cb95cfb, as the output change at 800 kHz for
+10 mV (3.33 mV for the circuit as it stands): 1 pF from PC to VDD, 3.20; the amplifier's
+zero resistor at 75 kOhm, 3.40; the skim's output device at w=4, 3.30; the PB, PC and
+PBF wire loads returned to VDD, 3.36; the tail source's drain junction removed, 3.34. None
+of these was taken. On commit 41a8717, 2 pF on the amplifier's SG and CB to VSS gave a
+larger core share (3.80 against 3.16 mV), because the sinks' ripple then no longer
+cancels part of the tail's.
+
 
 Residual spread at low backgrounds
 ----------------------------------

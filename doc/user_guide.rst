@@ -93,7 +93,8 @@ simulates their extracted netlists.
      - Contents
    * - bias
      - beta multiplier on res_high_po (about 250 nA in the core by design), start-up, power-down from EN; unit
-       nets NB, NC, PB, PC for 25 nA NMOS and PMOS units
+       nets NB, NC, PB, PC for 25 nA NMOS and PMOS units; 1 pF from the core's PMOS gate to VDD
+       and from its NMOS gate to VSS, so the copies follow their rails under supply ripple
    * - bias_filter
      - PB through 250 kOhm and 7 pF returned to VDD onto PBF, the follower bias of cmi_mirror,
        with a clamp that brings PBF down after enable
@@ -103,14 +104,16 @@ simulates their extracted netlists.
        where a copy of MIN on VREF would carry about 4 nA
    * - cmi_input
      - MIN, the switched 75 nA keep-alive sink on four 75 um2 units, Sdet, the test path through 0.5 MOhm and the
-       1 MOhm TEST shunt
+       1 MOhm TEST shunt; Sdet's gate follows TSELB5 through 500 kOhm and 2 pF to VSS, so it
+       closes within about 1 us when test mode ends and opens at once
    * - cmi_mirror
      - seven 30 um2 PMOS units, each two halves in series, with cascodes (diode side, x1,
        five for x5); the unit gates are driven by a PMOS follower from ND (its gate is the
        port SENSE, tied to ND in the channel) biased at 2 uA from PBF, with a 0.17 pF pole
        capacitor from ND to VDD
    * - skim
-     - self-cascode PMOS, 0 to 1 uA into XIN
+     - self-cascode PMOS, 0 to 1 uA into XIN, with a narrow output device (w=8) to keep its
+       capacitance to the VDD well off XIN
    * - memory
      - memory transistor with cascode and shield, 1 pF MIM, CMOS switch with half-size
        dummies, x5 steering, dump diode and SUB switch, and a 400 nA cascode-bias generator
