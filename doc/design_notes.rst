@@ -1055,6 +1055,43 @@ of these was taken. On commit 41a8717, 2 pF on the amplifier's SG and CB to VSS 
 larger core share (3.80 against 3.16 mV), because the sinks' ripple then no longer
 cancels part of the tail's.
 
+7. The bias core's capacitors at 2 pF and 1 pF from PC to VDD, run in the cells on top of
+   commit c882bfc: 0.48, 2.78 and 2.50 mV at 100 kHz, 800 kHz and 1.37 MHz at tt, and 0.53,
+   3.09 and 2.64 mV at ff_hot (``signoff sim signoff/heskim.toml supply --corner tt,ff_hot
+   --at ripple_frequency=100k,800k,1.37meg``). The worst point fell by only a tenth, the
+   800 kHz point at tt rose, and frame 1 at tt then read 2.1 mV off frame 2 on the clean
+   supply (0.02 mV before), because PC settles later after enable (startup 6.60 us at
+   ss_cold against 6.06 us). Not taken.
+
+The residual spread at 150 nA was checked over mismatch because the skim's output device
+is now a tenth of its former area. Two draws of 30 samples at tt and ff_hot (``signoff sim
+signoff/heskim.toml sigma --corner tt,ff_hot --samples 30 --at background=150n``, with
+``--seed 2`` for the second) read, as mean less and plus three sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - 9906f34, tt (nA)
+     - 9906f34, ff_hot (nA)
+     - cb95cfb, tt (nA)
+     - cb95cfb, ff_hot (nA)
+   * - seed 1
+     - -6.66 to 4.28
+     - -7.87 to 3.36
+     - -7.32 to 4.60
+     - -8.43 to 3.61
+   * - seed 2
+     - -7.03 to 4.40
+     - -8.03 to 3.63
+     - -6.01 to 3.31
+     - -7.12 to 2.43
+
+The added devices shift every later mismatch draw, so the samples differ between the two
+circuits, and the change lies within the spread of the draws. The terms that the skim can
+move did not grow: the skim term stays below 0.01 nA, and the sigma of the memory chain term
+read 1.87 and 1.67 nA at tt and ff_hot in the first draw, against 1.89 and 1.73 nA.
+
 
 Residual spread at low backgrounds
 ----------------------------------
