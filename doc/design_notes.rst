@@ -1051,7 +1051,9 @@ Changes screened in the AC deck of commit cb95cfb, as the output change at 800 k
 10 mV (3.33 mV for the circuit as it stands): 1 pF from PC to VDD, 3.20; the amplifier's
 zero resistor at 75 kOhm, 3.40; the skim's output device at w=4, 3.30; the PB, PC and
 PBF wire loads returned to VDD, 3.36; the tail source's drain junction removed, 3.34. None
-of these was taken. On commit 41a8717, 2 pF on the amplifier's SG and CB to VSS gave a
+of these was taken. Changes to the capacitor on ND in cmi_mirror, screened in the same deck
+for the record: returned to G, 5.45; returned to VC, 4.37; halved, 3.91; doubled, 2.51 at
+800 kHz but 0.73 against 0.51 at 100 kHz; four times, 2.00 at 800 kHz and 1.20 at 100 kHz. On commit 41a8717, 2 pF on the amplifier's SG and CB to VSS gave a
 larger core share (3.80 against 3.16 mV), because the sinks' ripple then no longer
 cancels part of the tail's.
 
