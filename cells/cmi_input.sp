@@ -19,9 +19,9 @@ Xpks XIN KAB5 kad VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 
 * connect the detector
 Xnsdet DET detgate XIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 $ about 200 ohm at 0.6 V, so 1.5 uA moves DET by 0.3 mV
 
-* hold the switch gate on VSS above 200 kHz
+* hold the switch gate on VSS above 160 kHz
 * TSELB5 sits at VDD in detector mode, and its channel charge would couple supply
-* ripple into XIN. The gate closes slowly after test mode and opens at once.
+* ripple into XIN. The switch closes slowly after test mode and opens at once.
 Xrdetgate TSELB5 detgate VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ 500 kOhm
 Xcdetgate detgate VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 1 us with 500 kOhm
 Xndetoff detgate TSEL5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ opens the switch within a few ns of TSEL

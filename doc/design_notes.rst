@@ -972,7 +972,7 @@ devices are referred to. Three causes were found in the blocks around the mirror
        into XIN and DET
      - TSEL shifter share 1.4 mV
      - the switch gate is fed through 500 kOhm and held by 2 pF to VSS, so it stays on VSS
-       above 200 kHz, with a small NMOS on TSEL5 that opens the switch at once
+       above 160 kHz, with a small NMOS on TSEL5 that opens the switch at once
    * - The bias core's pref lags VDD by 6 % (the drains of ncore2 load it to VSS), and the
        copies carry it into PC (0.59 V), PB (0.94 V), NC (0.28 V) and SG (0.16 V)
      - the amplifier's tail current moves by 0.93 uA, only partly cancelled by its sinks
