@@ -145,33 +145,38 @@ Min and max are taken over the five corners, and Typ is tt. The corners are tt (
 27 C), ss_cold (slow, 4.5 V, 0 C, resistors and capacitors high), ff_hot (fast, 5.5 V,
 70 C, passives low), sf_cold (fast NMOS, slow PMOS, 4.5 V, 0 C) and fs_cold (slow NMOS, fast
 PMOS, 5.5 V, 0 C). Every figure comes from ``signoff run signoff/heskim.toml`` in the CI run on a clean clone
-of commit f38ec5d.
+of commit 9f4f7cc.
 Every transistor figure was simulated with the drawn core (cmi_mirror, memory and
 mirror_1to5) on its extracted netlist and the other cells as schematics with estimated wire
 loads. Basis names what the specification judges each row on (the extracted core, the
 schematic or the model), and "transistors" marks a row of the project's own. The residual,
 model and TEST rows are given over their limits, so 1.0 is the limit. For the residual that
 is the larger of 2 % of the background and 3 nA. Power is held at tt only. At the other
-corners the power bench gave 48.5 to 106.6 uW on commit 8a0ff33 (user guide), before the
-keep-alive went from 50 to 100 nA.
+corners the power bench gave 48.5 to 106.6 uW on commit 8a0ff33 (user guide), with a 50 nA
+keep-alive, where the channel now has 75 nA.
+
+Two rows of the project's own are missed, and the table gives their figures as run. The
+supply rejection row (at most 1.0 mV) reads up to 3.42 mV at 800 kHz (see Supply
+rejection). The residual spread row, which holds the mean and three sigma of 30 mismatch
+samples at 150 nA within 3 nA, reads -7.10 to +4.83 nA at tt and -8.15 to +3.88 nA at
+ff_hot (sigma about 2.0 nA, mean -1.1 and -2.1 nA), so at low backgrounds a channel of an
+array can miss the residual limit that the nominal channel meets. The stretch residual row
+(1 % or 1.5 nA) is missed at ss_cold and 100 nA with 0.507 of its limit.
 
 .. include:: electrical.rst
 
 The input loop carries its least current while the channel memorises, with the keep-alive
 off. At 100 nA of background MIN then carries 38.5 (ff_hot) to 42.2 nA (ss_cold) at h9
 (residual bench at the five corners, commits f4716f3 and cd01af7). A row of the project's
-own holds the loop there, with 45 nA on DET and the keep-alive off, which leaves 33.4 to
-38.0 nA in MIN. Its phase margin is 73.4 (ff_hot) to
-81.7 degrees (ss_cold) with the detector and 99.7 to 103.1 degrees with the TEST
-connection (``signoff sim signoff/heskim.toml loop --corner CORNER --at iin=45n --at
-keepalive=0`` on commit fbe0488). The electrical table does not hold that row yet.
+own holds the loop there, with 45 nA on DET and the keep-alive off, which leaves 33 to 38 nA
+in MIN. Its phase margin is 74.1 degrees at worst (ff_hot) and up to 103.4 degrees with the
+TEST connection (the electrical table).
 
 The FPN reduction row divides the FPN without suppression by the FPN with it, across 16
 pixels at 300 nA with 8 % dark-current nonuniformity (24 nA rms). The FPN without
 suppression is the spread of the channel's own output with the skim and the memory off, so
 it holds x1's mismatch as well as the dark-current spread. Against the dark-current spread
-alone the reduction is lower, and at ff_hot it falls under 6 (model.fpn_reduction_dark,
-which no row holds):
+alone the reduction is lower (model.fpn_reduction_dark, which no row holds):
 
 .. list-table::
    :header-rows: 1
@@ -182,36 +187,38 @@ which no row holds):
      - Reduction, the row
      - Reduction against 24 nA
    * - tt
-     - 28.37
-     - 3.44
-     - 8.23
-     - 6.97
+     - 30.19
+     - 1.99
+     - 15.19
+     - 12.07
    * - ss_cold
-     - 28.16
-     - 3.13
-     - 8.99
-     - 7.66
+     - 30.13
+     - 2.00
+     - 15.04
+     - 11.98
    * - ff_hot
-     - 28.65
-     - 4.01
-     - 7.15
-     - 5.99
+     - 30.26
+     - 2.08
+     - 14.57
+     - 11.55
    * - sf_cold
-     - 28.31
-     - 3.35
-     - 8.45
-     - 7.17
+     - 30.04
+     - 1.96
+     - 15.34
+     - 12.25
    * - fs_cold
-     - 28.80
-     - 3.68
-     - 7.83
-     - 6.53
+     - 30.99
+     - 2.26
+     - 13.72
+     - 10.63
 
-These come from ``signoff sim signoff/heskim.toml model --corner CORNER`` on commit cd01af7,
-and the row's figures (7.15 to 8.99) are those of the electrical table.
+These are the model bench's figures in the CI run on a clean clone of commit 9f4f7cc. The
+model's pixels take their mismatch from the block benches, so the FPN with suppression
+holds the keep-alive sink against its copy but not x1 against its diode, which the
+residual spread row shows on the transistors.
 
 The residual background of frame 2 against the background at the five corners, with the
-coarse skim at half the background (``make datasheet-data`` on commit 9e5a57c):
+coarse skim at half the background (``make datasheet-data`` on commit 9f4f7cc):
 
 .. image:: residual.png
 
@@ -221,12 +228,90 @@ from the end-point line (same run):
 .. image:: transfer.png
 
 The output noise at 500 nA of background and 500 nA of signal, split by contributor (same
-run). The sampled terms are the noise that the memory holds from the memorise window, the
-integrated term is the noise of the integrating channel over 10 us, and kT/C of the reset
-and sample capacitors is added. "sampled, rest" holds every other source that the memory
-samples, the detector's 1 MOhm shunt, the skim, the memory and the 1:5 mirror among them.
+run). The sampled terms are the noise that the memory holds from the memorise window, split
+by block, the integrated term is the noise of the integrating channel over 10 us, and kT/C
+of the reset and sample capacitors is added. Every capacitance is the kit's at the corner.
 
 .. image:: noise.png
+
+The row leaves out the background's own shot noise, which the memory samples and holds like
+any other noise of the input current. It is printed apart (term_sampled_shot_mv), and with
+it the channel's output noise is higher. Both are estimates from .noise plus sampled kT/C
+(noise bench in the CI run on a clean clone of commit 9f4f7cc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel (mV rms)
+     - Background shot, sampled (mV rms)
+     - Channel with shot noise (mV rms)
+   * - tt
+     - 0.93
+     - 1.00
+     - 1.37
+   * - ss_cold
+     - 0.77
+     - 0.85
+     - 1.15
+   * - ff_hot
+     - 1.13
+     - 1.16
+     - 1.62
+   * - sf_cold
+     - 0.94
+     - 1.04
+     - 1.40
+   * - fs_cold
+     - 0.96
+     - 1.05
+     - 1.42
+
+For a camera's noise budget use the last column. The shot term scales with the square root
+of the background.
+
+Supply rejection
+----------------
+
+The memory samples whatever reaches MIN while it memorises, supply ripple among it, and
+holds it through the integration. 10 mV of sine on VDD (VSKIM following VDD, 500 nA of
+background) moves a frame's reading by the amounts below, against 1.0 mV in the project's
+own row, which is open. The 100 kHz and 800 kHz figures are from the CI run on a clean
+clone of commit 9f4f7cc, the other frequencies from ``signoff sim signoff/heskim.toml supply
+--corner tt,ff_hot`` on commit cb95cfb, the same circuit (``make supply-sweep`` runs the
+sweep).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple
+     - tt (mV)
+     - ff_hot (mV)
+   * - 100 kHz
+     - 0.70
+     - 0.78
+   * - 300 kHz
+     - 2.29
+     - 2.72
+   * - 600 kHz
+     - 2.08
+     - 2.29
+   * - 800 kHz
+     - 2.64
+     - 3.42
+   * - 1 MHz
+     - 2.57
+     - 2.83
+   * - 1.37 MHz
+     - 2.90
+     - 3.00
+   * - 2 MHz
+     - 0.54
+     - 1.34
+
+The reading moves in proportion to the ripple, so keep the ripple on VDD under 2.9 mV
+between 200 kHz and 1.5 MHz to hold the error under 1 mV, for example with a linear
+regulator or an LC filter after a switching supply.
 
 TEST procedure
 --------------
@@ -297,16 +382,16 @@ The drawn core is three cells, each DRC clean in KLayout and Magic and matched i
      - Size (um)
      - Area (um2)
    * - cmi_mirror (input mirror with x1 and x5)
-     - 57.03 x 37.98
-     - 2166
+     - 57.03 x 43.18
+     - 2463
    * - memory (memory cell, switch, steering and cascode bias)
-     - 83.88 x 34.38
-     - 2884
+     - 83.96 x 34.38
+     - 2886
    * - mirror_1to5
      - 40.13 x 51.85
      - 2081
 
-The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI run on a clean clone of commit f38ec5d. The
+The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI run on a clean clone of commit 9f4f7cc. The
 amplifier, input stage, skim, integrator, bias, level shifters and sequencer are not drawn.
 
 .. image:: core_layout.png
@@ -317,14 +402,14 @@ What is not verified
 - Only the core (cmi_mirror, memory and mirror_1to5) is drawn and extracted. The other cells
   are schematics with estimated wire loads, and no pad, ESD structure or substrate coupling
   is modelled.
-- Mismatch is simulated in the sigma row alone (30 fixed-seed samples a corner), and in the
-  model's 16 pixels. Every other row is nominal.
+- Mismatch is simulated in the sigma row (30 fixed-seed samples a corner), the spread row at
+  150 nA (30 samples at tt and ff_hot) and the model's 16 pixels. Every other row is nominal.
 - The noise figure is an estimate from .noise at two operating points plus sampled kT/C.
   ngspice has no periodic noise analysis.
 - Whole frames run at the five corners only. The corner crossings (slow and cold at 4.5 V,
   fast and hot at 4.5 V, and the passives at the other extreme) ran block benches only.
-- Supply ripple, clock jitter and a signal present while the memory samples are not
-  simulated.
+- Supply ripple is simulated as one 10 mV sine at a time, at 500 nA. Clock jitter, ground
+  bounce and a signal present while the memory samples are not simulated.
 - TEST mode was simulated at one forced background (500 nA). About 1 uA at the high-resistance
   corner needs TESTIN near 0 V, and that was not simulated.
 - The sequencer is checked as RTL by its Icarus testbench and timed after the OpenROAD flow

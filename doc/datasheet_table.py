@@ -25,6 +25,7 @@ ROWS = [
     ("fpn_reduction", "FPN reduction", "16 pixels, 8 % nonuniformity, 300 nA", "model"),
     ("model_agreement", "Model against transistors, over its limit", "100 nA to 1 uA", "model"),
     ("test_memory_error", "TEST memory error, OUT against probe, over its limit", "500 nA forced, 50 pF on TESTIN", "transistors"),
+    ("supply_rejection", "Reading change for 10 mV of ripple on VDD", "100 kHz and 800 kHz, 500 nA, tt and ff_hot", "transistors"),
 ]
 LEAST_LIMIT = {"integrator_range", "phase_margin", "phase_margin_memorise", "mirror_phase_margin", "fpn_reduction"}
 CORNER = re.compile(r"^(\w+)")

@@ -414,8 +414,8 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
      - high
      - The bench reads the capacitors on VINT and the hold node at the run's corner, and
        a kit capacitor of the memory's drawn size, and prints each.
-     - Noise row at the five corners: 0.82 to 1.22 mV (ff_hot), met
-       (``sim noise`` on commit bce390c). The aim of 1.2 mV is missed by 18 uV at ff_hot.
+     - Noise row at the five corners: 0.77 to 1.13 mV (ff_hot), met, and within the aim of
+       1.2 mV (CI run on a clean clone of commit 9f4f7cc).
    * - N19
      - The residual's mismatch spread at 150 nA, 30 fixed-seed samples: mean -1.26 and
        -1.93 nA, sigma 3.20 and 3.43 nA at tt and ff_hot, with 11 and 15 samples beyond the
@@ -424,13 +424,17 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
        1.72 and 1.58 nA with a mean of -1.23 and -2.03 nA.
      - high
      - Keep-alive at 75 nA on sink and copy units of 75 um2 (w=3.75 l=20), which cut the
-       keep-alive term to 0.97 and 1.05 nA. Row residual_spread_150n, open: x1 against its
-       diode and the memory's over-subtraction remain.
+       keep-alive term to 0.97 and 1.05 nA. The memory's switch at 0.92 um against its
+       0.42 um dummy, and its capacitor plate over the swinging tracks, cut the hold step at
+       150 nA and ff_hot from 1.26 to 0.93 nA. Row residual_spread_150n, open: x1 against
+       its diode and the memory's over-subtraction remain.
      - ``signoff sim signoff/heskim.toml sigma --corner tt,ff_hot --samples 30 --at
        background=150n`` before (commit e5d7147) and on the circuit of commit 1475663:
        sigma 1.54 and 1.60 nA, mean -1.72 and -2.75 nA, three-sigma range -6.33 to +2.90
-       and -7.57 to +2.06 nA. Residual sigma at 500 nA 0.52 % (fs_cold), nonlinearity
-       0.195 % (ss_cold).
+       and -7.57 to +2.06 nA. In the CI run of commit 9f4f7cc, whose devices draw other
+       samples: -7.10 to +4.83 and -8.15 to +3.88 nA (sigma about 2.0 nA, mean -1.1 and
+       -2.1 nA), residual sigma at 500 nA 0.63 % (fs_cold), nonlinearity 0.196 %
+       (ss_cold), residual_150n 0.67.
    * - N20
      - The bias reference set the sampled noise, 1.20 of 1.62 mV at ff_hot. Giving each
        block its own bias instance showed that 1.10 mV came through PB into the follower
@@ -440,17 +444,18 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
      - cmi_mirror takes PBF, PB through 250 kOhm and 7 pF returned to VDD (cell
        bias_filter), with a start-up clamp that brings PBF down after enable.
      - Sampled bias share at ff_hot 0.34 mV, noise row 1.22 mV (``sim noise`` on commit
-       e9561e4). Start-up row, which times PBF: 8.25 us at ss_cold against 10 us. A line
-       of sixteen channels adds about 1 pF of follower gates to PBF, so the time constant
-       goes from 1.75 to about 2 us there.
+       e9561e4); 0.27 mV and 1.13 mV with the bias core decoupled (CI run of commit
+       9f4f7cc). Start-up row, which times PBF: 6.06 us at ss_cold against 10 us (same run).
+       A line of sixteen channels adds about 1 pF of follower gates to PBF, so the time
+       constant goes from 1.75 to about 2 us there.
    * - N21
      - The background's shot noise, which the memory samples and holds, was in no term: the
        detector source is noiseless while its 1 MOhm shunt is counted.
      - medium
      - The noise bench copies the noise current of a resistor of 2kT/(qI) onto DET and
        prints its share apart from the row, with the output noise with and without it.
-     - Shot term 0.86 to 1.17 mV, output with it 1.19 to 1.68 mV (``sim noise`` on commit
-       bce390c). The datasheet gives both figures.
+     - Shot term 0.85 to 1.16 mV, output with it 1.15 to 1.62 mV (CI run of commit
+       9f4f7cc). The datasheet gives both figures.
    * - N22
      - The datasheet gave OUT valid from h0 to the next h12, but SMP closes at h11 with
        RST closed, so OUT carries the reset level from h11.
@@ -513,8 +518,12 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
        band the unit gates of cmi_mirror stayed put against VSS while VDD moved, and x5
        carried the ripple five times over into the memory.
      - high
-     - The pole capacitor on ND returns to VDD. Open: 0.89 and 0.93 mV at 100 kHz but 6.35
-       and 7.73 mV at 800 kHz (tt, ff_hot), from the amplifier's output, ND's swing and the
-       skim (design notes).
-     - Row supply_rejection at 100 kHz and 800 kHz, tt and ff_hot, pending
-       (``sim supply`` on commit 5b05889).
+     - The pole capacitor on ND returns to VDD, the skim's output device is 8 um wide
+       instead of 80 um, the detector switch's gate is held on VSS by an RC in detector
+       mode, and the bias core's gate lines are decoupled to their rails with 1 pF each.
+       Open: the rest enters through the gate drive of cmi_mirror, where x5 carries about
+       seven times MIN's ripple, and at XIN from the 1:5 output unit (design notes).
+     - Row supply_rejection at 100 kHz and 800 kHz, tt and ff_hot, pending: 6.35 and
+       7.73 mV at 800 kHz with the ND capacitor moved (``sim supply`` on commit 5b05889),
+       2.64 and 3.42 mV after the other three changes, and 0.70 and 0.78 mV at 100 kHz
+       (CI run of commit 9f4f7cc).

@@ -416,8 +416,8 @@ The areas are the figures CELL.area_um2 of ``signoff run signoff/heskim_core.tom
 Power
 -----
 
-The power row is held at tt (69.8 uW in ``signoff run`` on commit 125f840, with the 100 nA
-keep-alive). The same bench at the other corners, before the keep-alive went from 50 to
+The power row is held at tt (70.5 uW in the CI run on a clean clone of commit 9f4f7cc,
+with the 75 nA keep-alive). The same bench at the other corners, before the keep-alive went from 50 to
 100 nA, ``signoff sim signoff/heskim.toml power --corner
 ss_cold,ff_hot,sf_cold,fs_cold`` on commit 8a0ff33, gives 48.5, 106.6, 49.9 and 78.0 uW.
 
@@ -453,7 +453,7 @@ touches them.
      - 27
    * - sigma
      - 10
-     - 150
+     - 210 (150 at 500 nA, 60 at 150 nA)
      - cd01af7
      - 13
    * - linearity
@@ -496,6 +496,11 @@ touches them.
      - 1
      - cd01af7
      - 17
+   * - supply
+     - 23
+     - 4
+     - 9906f34
+     -
    * - startup
      - 15
      - 5
@@ -539,10 +544,12 @@ touches them.
 
 The core configuration, ``signoff run signoff/heskim_core.toml`` with its DRC, LVS,
 extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128). The whole
-of ``.ci/run`` on a clean clone of commit f38ec5d took 154 CPU-minutes on 8 cores (22 min 34 s); with
-eight runs at once the benches take about a quarter more CPU than the table gives. The 150 mismatch
-runs of the sigma row take about half of it, and the model bench, which a planted fault runs
-a second time at every corner, about a seventh. The sigma bench runs three frames that carry
+of ``.ci/run`` on a clean clone of commit 9f4f7cc took 73 CPU-minutes on 8 cores (11 min
+47 s), against 154 CPU-minutes (22 min 34 s) for commit f38ec5d before this round's rows
+were added; with eight runs at once the benches take about a quarter more CPU than the
+table gives. The 210 mismatch runs of the sigma and spread rows take about half of it, and
+the model bench, which a planted fault runs a second time at every corner, about a fifth.
+The supply bench was timed on commit 9906f34 with the machine partly loaded. The sigma bench runs three frames that carry
 the background alone and reads frame 2 with the gain expected from the capacitors and the
 follower, because across the 150 runs of the CI run of commit b2c3fdd a calibration frame's
 gain was within -1.9 and +1.3 % of it; that frame took a fifth of the row's time. The bias
