@@ -403,8 +403,8 @@ joined on a short bar under the switch so that no signal track runs beside it.
      - 57.03 x 43.18
      - 2463
    * - memory
-     - 83.88 x 34.38
-     - 2884
+     - 83.96 x 34.38
+     - 2886
    * - mirror_1to5
      - 40.13 x 51.85
      - 2081
