@@ -409,7 +409,8 @@ joined on a short bar under the switch so that no signal track runs beside it.
      - 40.13 x 51.85
      - 2081
 
-The areas are the figures CELL.area_um2 of ``signoff run signoff/heskim_core.toml``.
+The areas are the figures CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI
+run on a clean clone of commit 9f4f7cc.
 
 .. image:: core_layout.png
 
