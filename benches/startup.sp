@@ -2,9 +2,8 @@
 
 .include channel.inc
 
-* idle channel; EN rises at 2 us
+* idle channel; EN rises at t_enable, VDD ramps as channel.inc sets
 .param t_enable=2u
-vl_en L_EN 0 pwl(0 0 {t_enable} 0 {t_enable+5n} {vddd})
 vl_rst L_RST 0 {vddd}
 vl_mem L_MEM 0 0
 vl_sub L_SUB 0 0
@@ -15,20 +14,34 @@ vl_tsel L_TSEL 0 0
 vskim VDD SKIMS dc 0
 idetector DET 0 dc 100n
 
-* enable time for the control block
-vtiming TIMING 0 {t_enable}
+* settling window
+* The window opens once VDD is up and EN is high, or at the end of a dip. EN is then
+* cycled, and the levels after that restart are the reference. A core that has not
+* started inside the window is outside 2 % of the reference to its end, so it reads as
+* the whole window, where a final value taken from the same window would read as settled.
+.param t_up={max(t_enable, t_vdd+vdd_ramp)}
+.param t_dip={t_up+30u}
+.param t_open={vdd_dip < vdd ? t_dip+7u : t_up}
+.param t_window=50u t_off=5u
+.param t_cycle={t_open+t_window} t_stop={t_cycle+t_off+t_window}
+vl_en L_EN 0 pwl(0 0 {t_enable} 0 {t_enable+5n} {vddd} {t_cycle} {vddd} {t_cycle+5n} 0 {t_cycle+t_off} 0 {t_cycle+t_off+5n} {vddd})
+vopen OPEN 0 {t_open}
+vcycle CYCLE 0 {t_cycle}
+
+* start every node from zero
+.tran 50n {t_stop} uic
 
 .control
 set num_threads=1
-save v(timing) v(vdd) v(xdut.xbias.src) v(xdut.nb) v(xdut.nc) v(xdut.pb) v(xdut.pc) v(xdut.pbf)
+save v(open) v(cycle) v(vdd) v(xdut.xbias.src) v(xdut.nb) v(xdut.nc) v(xdut.pb) v(xdut.pc) v(xdut.pbf)
 save v(xdut.xmemory.vc) v(xdut.xmemory.vs) v(xdut.xmemory.n2) v(xdut.xmemory.p1)
 save v(xdut.xamplifier.pd) v(xdut.xamplifier.pdmid) v(xdut.xamplifier.floor)
 save v(xdut.xmirror.g) v(xdut.xmirror.vc) v(xdut.xreturn.g)
-
-* start every node from zero
-tran 50n 150u uic
-let enable_s = v(timing)[0]
+run
+let open_s = v(open)[0]
+let cycle_s = v(cycle)[0]
 let stop_s = time[length(time) - 1]
+let in_window = (time ge open_s) * (time le cycle_s)
 
 * every node that a block biases for itself, then the mirrors' gate lines
 * PBF is PB behind the cmi_mirror filter, the slowest bias line by design.
@@ -42,12 +55,13 @@ set labels = ( core nb nc pb pc pbf memory_vc memory_vs memory_n2 memory_p1 ampl
 set from_vdd = ( 0 0 0 1 1 1 0 0 0 1 1 1 0 1 1 1 )
 set signal_line = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 )
 
-* time each node into 2 % of its final value
-* The final value is the mean of the last 5 us. A node whose mean over the 5 us
-* before differs by more than 0.2 % is still moving, so its final value is not
+* time each node into 2 % of its reference inside the window
+* The reference is the mean of the last 5 us. A node whose mean over the 5 us
+* before differs by more than 0.2 % is still moving, so its reference is not
 * known and the run is voided.
-let final_from = stop_s - 5u
+let reference_from = stop_s - 5u
 let earlier_from = stop_s - 10u
+let window_end_from = cycle_s - 5u
 let settle_us = 0
 let signal_settle_us = 0
 let index = 1
@@ -61,15 +75,20 @@ while index <= 16
   else
     let level = v($node)
   end
-  meas tran final_level avg level from=$&final_from to=$&stop_s
-  meas tran earlier_level avg level from=$&earlier_from to=$&final_from
-  let drift_pct = 100 * abs(earlier_level / final_level - 1)
+  meas tran reference_level avg level from=$&reference_from to=$&stop_s
+  meas tran earlier_level avg level from=$&earlier_from to=$&reference_from
+  let drift_pct = 100 * abs(earlier_level / reference_level - 1)
   if drift_pct > 0.2
-    echo "Error: $label still moves by $&drift_pct % over the last 10 us, so its final value is not known"
+    echo "Error: $label still moves by $&drift_pct % over the last 10 us, so its reference is not known"
   end
-  let outside = abs(level / final_level - 1) gt 0.02
-  let last_outside_s = vecmax(time * outside)
-  let node_us = 1e6 * (last_outside_s - enable_s)
+  if index = 1
+    meas tran window_end_level avg level from=$&window_end_from to=$&cycle_s
+    let core_ratio = window_end_level / reference_level
+    print core_ratio
+  end
+  let outside = abs(level / reference_level - 1) gt 0.02
+  let last_outside_s = vecmax(time * outside * in_window)
+  let node_us = 1e6 * (last_outside_s - open_s)
   if node_us < 0
     let node_us = 0
   end
