@@ -2,29 +2,30 @@
 
 .include channel.inc
 
-* idle channel; EN rises at t_enable, VDD ramps as channel.inc sets
-.param t_enable=2u
-vl_rst L_RST 0 {vddd}
+* idle channel; EN rises at t_enable in en_rise, the supplies ramp as channel.inc sets
+* RST and DUMP are tied to VDDD, as the sequencer holds them high from its own supply.
+.param t_enable=2u en_rise=5n
+vl_rst L_RST VDDD 0
 vl_mem L_MEM 0 0
 vl_sub L_SUB 0 0
 vl_ka L_KA 0 0
 vl_smp L_SMP 0 0
-vl_dump L_DUMP 0 {vddd}
+vl_dump L_DUMP VDDD 0
 vl_tsel L_TSEL 0 0
 vskim VDD SKIMS dc 0
 idetector DET 0 dc 100n
 
 * settling window
-* The window opens once VDD is up and EN is high, or at the end of a dip. EN is then
+* The window opens once both supplies are up and EN is high, or at the end of a dip. EN is then
 * cycled, and the levels after that restart are the reference. A core that has not
 * started inside the window is outside 2 % of the reference to its end, so it reads as
 * the whole window, where a final value taken from the same window would read as settled.
-.param t_up={max(t_enable, t_vdd+vdd_ramp)}
+.param t_up={max(max(t_enable, t_vdd+vdd_ramp), t_vddd+vddd_ramp)}
 .param t_dip={t_up+30u}
 .param t_open={vdd_dip < vdd ? t_dip+7u : t_up}
 .param t_window=50u t_off=5u
 .param t_cycle={t_open+t_window} t_stop={t_cycle+t_off+t_window}
-vl_en L_EN 0 pwl(0 0 {t_enable} 0 {t_enable+5n} {vddd} {t_cycle} {vddd} {t_cycle+5n} 0 {t_cycle+t_off} 0 {t_cycle+t_off+5n} {vddd})
+vl_en L_EN 0 pwl(0 0 {t_enable} 0 {t_enable+en_rise} {vddd} {t_cycle} {vddd} {t_cycle+5n} 0 {t_cycle+t_off} 0 {t_cycle+t_off+5n} {vddd})
 vopen OPEN 0 {t_open}
 vcycle CYCLE 0 {t_cycle}
 

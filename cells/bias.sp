@@ -29,15 +29,23 @@ Cpb PB VSS 30f $ bias wire
 Cpc PC VSS 30f $ bias wire
 
 * kick the core on
+* Sense holds the start-up state between enables. Its capacitor keeps it near VSS while
+* VDD ramps, so the kick also fires when EN is high before VDD is up, and a dip deep
+* enough to stop the core takes sense down with VDD through the drain of Xpsense.
+* The kick is disabled from EN5 alone, because with VDDD down the EN shifter holds
+* EN5 and ENB5 both low.
 Xpsense sense pref VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9 $ raises sense once the core conducts
-Xpsnor1 norp ENB5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ NOR of sense and ENB5
-Xpsnor2 kick sense norp VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ minimum logic size
-Xnsnor1 kick sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ minimum logic size
-Xnsnor2 kick ENB5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ minimum logic size
+Xcsense sense VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, over ten times what couples sense to VDD
+Xpdis dis EN5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ inverter of EN5, minimum logic size
+Xndis dis EN5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ minimum logic size
+Xpsnor1 norp dis VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ NOR of sense and dis
+Xpsnor2 kick sense norp VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ wide pfets and a long sense nfet lift the threshold above sense after a deep dip
+Xnsnor1 kick sense VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ long, see Xpsnor2
+Xnsnor2 kick dis VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ minimum logic size
 Xnkick pref kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ pulls the core mirror on until sense rises
+Xnreset sense dis VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ clears sense, so every enable restarts the kick
 
 * power down
-Xnreset sense ENB5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ clears sense, so every enable restarts the kick
 Xnoffref nref ENB5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ small, off in operation
 Xpoffref pref EN5 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ small, off in operation
 Xnoffnb NB ENB5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ small, off in operation
