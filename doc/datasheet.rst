@@ -88,6 +88,11 @@ After EN rises, or
 after a step in background, frame 1 is not valid. Read no frame before the third to keep a
 margin of one frame; the frames after a background step are counted the same way.
 
+VDD, VDDD and EN may come up in any order, and EN may be tied to VDDD. The bias reference
+starts by itself once all three are up, and again after a dip of VDD with EN high, and
+every bias node is within 2 % of its level 4.4 us later at worst (the start-up rows of the
+electrical table). Frames are counted from that point.
+
 Operating conditions
 --------------------
 
@@ -145,7 +150,7 @@ Min and max are taken over the five corners, and Typ is tt. The corners are tt (
 27 C), ss_cold (slow, 4.5 V, 0 C, resistors and capacitors high), ff_hot (fast, 5.5 V,
 70 C, passives low), sf_cold (fast NMOS, slow PMOS, 4.5 V, 0 C) and fs_cold (slow NMOS, fast
 PMOS, 5.5 V, 0 C). Every figure comes from ``signoff run signoff/heskim.toml`` in the CI run on a clean clone
-of commit 9f4f7cc.
+of commit dc6ac43.
 Every transistor figure was simulated with the drawn core (cmi_mirror, memory and
 mirror_1to5) on its extracted netlist and the other cells as schematics with estimated wire
 loads. Basis names what the specification judges each row on (the extracted core, the
@@ -156,12 +161,12 @@ corners the power bench gave 48.5 to 106.6 uW on commit 8a0ff33 (user guide), wi
 keep-alive, where the channel now has 75 nA.
 
 Two rows of the project's own are missed, and the table gives their figures as run. The
-supply rejection row (at most 1.0 mV) reads up to 3.42 mV at 800 kHz (see Supply
+supply rejection row (at most 1.0 mV) reads up to 3.49 mV at 800 kHz (see Supply
 rejection). The residual spread row, which holds the mean and three sigma of 30 mismatch
-samples at 150 nA within 3 nA, reads -7.10 to +4.83 nA at tt and -8.15 to +3.88 nA at
-ff_hot (sigma about 2.0 nA, mean -1.1 and -2.1 nA), so at low backgrounds a channel of an
+samples at 150 nA within 3 nA, reads -6.16 to +5.39 nA at tt and -7.15 to +4.41 nA at
+ff_hot (sigma 1.9 nA, mean -0.4 and -1.4 nA), so at low backgrounds a channel of an
 array can miss the residual limit that the nominal channel meets. The stretch residual row
-(1 % or 1.5 nA) is missed at ss_cold and 100 nA with 0.507 of its limit.
+(1 % or 1.5 nA) is missed at ss_cold and 100 nA with 0.506 of its limit.
 
 .. include:: electrical.rst
 
@@ -187,32 +192,32 @@ alone the reduction is lower (model.fpn_reduction_dark, which no row holds):
      - Reduction, the row
      - Reduction against 24 nA
    * - tt
-     - 30.19
-     - 1.99
-     - 15.19
-     - 12.07
+     - 27.86
+     - 2.07
+     - 13.47
+     - 11.60
    * - ss_cold
-     - 30.13
-     - 2.00
-     - 15.04
-     - 11.98
+     - 27.82
+     - 2.03
+     - 13.73
+     - 11.85
    * - ff_hot
-     - 30.26
-     - 2.08
-     - 14.57
-     - 11.55
+     - 27.91
+     - 2.24
+     - 12.43
+     - 10.69
    * - sf_cold
-     - 30.04
+     - 27.77
      - 1.96
-     - 15.34
-     - 12.25
+     - 14.20
+     - 12.27
    * - fs_cold
-     - 30.99
-     - 2.26
-     - 13.72
-     - 10.63
+     - 28.46
+     - 2.36
+     - 12.05
+     - 10.16
 
-These are the model bench's figures in the CI run on a clean clone of commit 9f4f7cc. The
+These are the model bench's figures in the CI run on a clean clone of commit dc6ac43. The
 model's pixels take their mismatch from the block benches, so the FPN with suppression
 holds the keep-alive sink against its copy but not x1 against its diode, which the
 residual spread row shows on the transistors.
@@ -276,10 +281,8 @@ Supply rejection
 The memory samples whatever reaches MIN while it memorises, supply ripple among it, and
 holds it through the integration. 10 mV of sine on VDD (VSKIM following VDD, 500 nA of
 background) moves a frame's reading by the amounts below, against 1.0 mV in the project's
-own row, which is open. The 100 kHz and 800 kHz figures are from the CI run on a clean
-clone of commit 9f4f7cc, the other frequencies from ``signoff sim signoff/heskim.toml supply
---corner tt,ff_hot`` on commit cb95cfb, the same circuit (``make supply-sweep`` runs the
-sweep).
+own row, which is open. The figures are from ``make supply-sweep`` on commit dc6ac43, whose
+100 kHz and 800 kHz points equal those of that commit's CI run.
 
 .. list-table::
    :header-rows: 1
@@ -287,29 +290,35 @@ sweep).
    * - Ripple
      - tt (mV)
      - ff_hot (mV)
-   * - 100 kHz
-     - 0.70
-     - 0.78
-   * - 300 kHz
-     - 2.29
-     - 2.72
-   * - 600 kHz
-     - 2.08
-     - 2.29
-   * - 800 kHz
-     - 2.64
-     - 3.42
-   * - 1 MHz
-     - 2.57
-     - 2.83
-   * - 1.37 MHz
-     - 2.90
-     - 3.00
-   * - 2 MHz
+   * - 30 kHz
+     - 0.42
      - 0.54
-     - 1.34
+   * - 100 kHz
+     - 0.72
+     - 0.79
+   * - 300 kHz
+     - 2.33
+     - 2.73
+   * - 600 kHz
+     - 2.11
+     - 2.52
+   * - 800 kHz
+     - 2.65
+     - 3.49
+   * - 1 MHz
+     - 2.64
+     - 2.93
+   * - 1.37 MHz
+     - 2.57
+     - 3.12
+   * - 2 MHz
+     - 0.44
+     - 1.61
+   * - 3 MHz
+     - 0.94
+     - 1.15
 
-The reading moves in proportion to the ripple, so keep the ripple on VDD under 2.9 mV
+The reading moves in proportion to the ripple, so keep the ripple on VDD under 2.8 mV
 between 200 kHz and 1.5 MHz to hold the error under 1 mV, for example with a linear
 regulator or an LC filter after a switching supply.
 

@@ -1572,3 +1572,98 @@ What is left of the hold step is the SUB closing step, which a switch that keeps
 terminal away from MG would remove, and the MEM opening step, which needs the dummies to
 switch in step with the switch. The return term needs M brought near SUBOUT before SUB
 closes, so that SUBOUT does not fall.
+
+Bias core stayed off with EN high before VDD
+--------------------------------------------
+
+Every bench had raised both supplies in 1 ns with EN low and raised EN afterwards, so ENB5
+cleared the start-up node sense before each enable. With EN already high while VDD ramps,
+ENB5 stays low and nothing holds sense down. It rose with VDD through the drain of Xpsense
+and the gate of the NOR's pfet, to 2.42 V at tt by the end of a 1 us ramp, so the kick stayed
+at 0.18 V, pref at 4.77 V and nref at 0.10 V, and the beta multiplier kept its
+zero-current state (the start-up deck of commit 24535ad at tt, rerun with these nodes
+saved). That commit gives the start-up bench supply ramps, a VDD dip and a reference taken
+after a later EN cycle, so that a core which never starts reads as the whole 50 us window.
+With EN high from 1.2 us and VDD ramping from 2 us (``sim startup`` at the five corners on
+that commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 us ramp (us)
+     - 500 us ramp (us)
+   * - tt
+     - 50, core off
+     - 50, core off
+   * - ss_cold
+     - 32.2
+     - 50, core off
+   * - ff_hot
+     - 50, core off
+     - 0
+   * - sf_cold
+     - 50, core off
+     - 50, core off
+   * - fs_cold
+     - 27.4
+     - 50, core off
+
+"Core off" means a core current under 0.5 % of its level after the EN cycle at the end of the
+window. A 5 us dip of VDD to 1 V with EN high already recovered (1.81 to 3.88 us).
+
+Attempt 1. A 0.5 pF MIM from sense to VSS holds it near VSS while VDD ramps, and a NOR
+with wider pfets and a long sense nfet moves its threshold to about 2.4 V at ss_cold, above
+what sense keeps after a dip deep enough to stop the core. At ss_cold sense was 0.12 V when
+VDD reached 1.85 V in the 1 us ramp, the kick followed VDD and the core conducted
+before VDD was up (0.16 V on its resistor at 2.76 V of VDD). Both ramps, and dips to 1.0,
+1.5, 2.0, 2.5 and 3.0 V, settled within 4.4 us at the five corners. VDDD ramped last with EN tied to it did not: 38.1 us at tt and fs_cold
+and the whole window at ss_cold and sf_cold (core at 0.27 and 0.69 of its level). With VDDD
+down the EN shifter holds EN5 and ENB5 both low, so Xpoffref pulled the core off while the
+kick was armed, and sense, charged in the first microseconds (2.89 V at ss_cold, 0.5 us),
+was never cleared once VDDD came up, because ENB5 did not pulse.
+
+Attempt 2, kept. The kick logic takes its disable from a local inverter of EN5, so the
+unpowered-shifter state reads as disabled: sense is held clear and the kick is off until
+EN5 rises. ``sim startup`` at the five corners on the circuit of commit dc6ac43:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Bias nodes (us)
+   * - supplies first, EN at 2 us
+     - 3.67 to 4.35
+   * - EN high, VDD ramp 1 us
+     - 2.41 to 4.07
+   * - EN high, VDD ramp 500 us
+     - 0
+   * - VDD to 1 V for 5 us, EN high
+     - 2.82 to 3.45
+   * - VDDD last, EN tied to it
+     - 3.20 to 3.95
+
+In the 500 us ramp the core starts at about 2 V of VDD and every node tracks VDD, so each
+is within 2 % when VDD arrives. Dips to 1.5, 2.0, 2.5 and 3.0 V for 5 us, and to 1.0 and
+2.0 V for 200 us, settled within 3.6 us at the five corners (scratch copies of the dip deck).
+In a dip to 1 V at ss_cold the core stops, nref holds 0.68 V on its capacitor and sense
+follows VDD down to 1.02 V, so the kick fires on the way back and the core conducts again
+at 3.1 V of VDD, before VDD is back. At 2 V the core keeps running (0.062 V on its resistor against 0.076 V), and the
+kick fires partly (0.92 V) while Xpsense recharges sense, which takes 3 us. At the four
+corner crossings (``make crossings`` conditions, with the start-up orders of the rows) the
+worst was 5.88 us, fast and hot with the passives high, supplies first.
+
+The unchanged order got faster at ss_cold, 4.35 against 6.06 us. The kick now lasts until
+Xpsense has charged 0.5 pF, so the core overshoots further (0.41 V on its resistor against
+0.076 V settled, 0.12 V before), and the larger bias currents slew PBF and FLOOR sooner
+(1.4 and 2.1 us against 5.8 and 6.1 us). The core itself is now the slowest node.
+
+In the CI run on a clean clone of commit dc6ac43 the start-up rows read as above, and every
+other row moved by under 0.01 of its limit except these. Supply rejection at ff_hot and
+800 kHz reads 3.49 mV against 3.42 mV. Rerun from that run's deck with sense's capacitor cut
+to 1 fF it reads 3.43 mV, and 3.37 against 3.32 mV with reltol 1e-4, so the capacitor adds
+about 0.05 mV, under 2 % of the open figure: sense must follow the ripple on VDD through
+Xpsense, whose gate is pref. The mismatch rows moved because the new devices change the
+fixed-seed draws of every device netlisted after the bias cell: residual sigma 0.555 %
+against 0.627 %, FPN reduction 12.0 to 14.2 against 13.7 to 15.3, and the spread row -6.16
+to +5.39 nA at tt and -7.15 to +4.41 nA at ff_hot, with the same 1.9 to 2.0 nA of sigma.

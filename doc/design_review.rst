@@ -527,3 +527,8 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
        7.73 mV at 800 kHz with the ND capacitor moved (``sim supply`` on commit 5b05889),
        2.64 and 3.42 mV after the other three changes, and 0.70 and 0.78 mV at 100 kHz
        (CI run of commit 9f4f7cc).
+   * - N30
+     - With EN high while VDD ramped, the bias core stayed off at tt, ff_hot and sf_cold.
+     - high
+     - Sense capacitor to VSS; kick disabled from EN5 alone.
+     - Start-up rows for four orders: 4.35 us worst (CI run of commit dc6ac43).

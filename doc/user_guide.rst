@@ -92,7 +92,8 @@ simulates their extracted netlists.
    * - Cell
      - Contents
    * - bias
-     - beta multiplier on res_high_po (about 250 nA in the core by design), start-up, power-down from EN; unit
+     - beta multiplier on res_high_po (about 250 nA in the core by design), start-up from any
+       order of VDD, VDDD and EN, power-down from EN; unit
        nets NB, NC, PB, PC for 25 nA NMOS and PMOS units; 1 pF from the core's PMOS gate to VDD
        and from its NMOS gate to VSS, so the copies follow their rails under supply ripple
    * - bias_filter
@@ -211,8 +212,11 @@ Testbenches
      - power_uw
      - both supplies over one frame at 1 uA
    * - startup
-     - settle_us
-     - every self-biased node after EN from a zero state, the worst of them
+     - settle_us, core_ratio
+     - every self-biased node from a zero state, the worst of them, timed from the last of
+       VDD, VDDD and EN against its level after a later EN cycle; supplies before EN, EN
+       high while VDD ramps in 1 us or 500 us, VDDD last with EN tied to it, and a 5 us dip
+       of VDD to 1 V with EN high
    * - model
      - agreement_ratio, fpn_reduction, fpn_reduction_dark
      - block characterisation, the residual model against four whole-channel runs, and 16
@@ -245,6 +249,10 @@ residual bench also voids its run when the gain that its calibration frame shows
 than 5 % off the gain expected from the follower gain, the integration time and the kit's
 capacitors on VINT and the hold node (plus 52 fF of wiring), or when frames 2 and 3 differ
 by more than the residual limit.
+
+The start-up bench opens its window once VDD, VDDD and EN are all up, or at the end of a
+dip, and cycles EN 50 us later. Each node is timed into 2 % of its level after that second
+start, so a core that never starts reads as the whole window instead of as settled at zero.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench takes the noise of the integrating channel from .noise and
@@ -503,9 +511,9 @@ touches them.
      - 9906f34
      -
    * - startup
-     - 15
-     - 5
-     - 125f840
+     - 12 to 37 (the 500 us ramp)
+     - 25 (five orders)
+     - dc6ac43
      -
    * - test_mode
      - 25
@@ -545,12 +553,15 @@ touches them.
 
 The core configuration, ``signoff run signoff/heskim_core.toml`` with its DRC, LVS,
 extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128). The whole
-of ``.ci/run`` on a clean clone of commit 9f4f7cc took 73 CPU-minutes on 8 cores (11 min
-47 s), against 154 CPU-minutes (22 min 34 s) for commit f38ec5d before this round's rows
-were added; with eight runs at once the benches take about a quarter more CPU than the
-table gives. The 210 mismatch runs of the sigma and spread rows take about half of it, and
+of ``.ci/run`` on a clean clone of commit dc6ac43 took 154 CPU-minutes on 8 cores (24 min
+50 s), against 73 CPU-minutes (11 min 47 s) for commit 9f4f7cc in an earlier session. The
+start-up bench's 25 runs took about 8 of those minutes. One residual run and two sigma runs
+took the same CPU time on commits 20ca387 and dc6ac43 side by side on the machine of that
+run (31 and 42 s), one and a half to two times the table's figures, so that machine was
+slower; with eight runs at once the benches take more CPU again. The 210 mismatch runs of the sigma and spread rows take about half of it, and
 the model bench, which a planted fault runs a second time at every corner, about a fifth.
-The supply bench was timed on commit 9906f34 with the machine partly loaded. The sigma bench runs three frames that carry
+The supply bench was timed on commit 9906f34 with the machine partly loaded, and the
+start-up bench's runs on commit dc6ac43 as ngspice alone, six at once. The sigma bench runs three frames that carry
 the background alone and reads frame 2 with the gain expected from the capacitors and the
 follower, because across the 150 runs of the CI run of commit b2c3fdd a calibration frame's
 gain was within -1.9 and +1.3 % of it; that frame took a fifth of the row's time. The bias
