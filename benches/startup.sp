@@ -16,10 +16,10 @@ vskim VDD SKIMS dc 0
 idetector DET 0 dc 100n
 
 * settling window
-* The window opens once both supplies are up and EN is high, or at the end of a dip. EN is then
-* cycled, and the levels after that restart are the reference. A core that has not
-* started inside the window is outside 2 % of the reference to its end, so it reads as
-* the whole window, where a final value taken from the same window would read as settled.
+* The window opens once both supplies are up and EN is high, or at the end of a dip.
+* EN is then cycled, and the levels after that restart are the reference. A core that
+* has not started inside the window is outside 2 % of the reference to its end, so it
+* reads as the whole window, where a final value from the same window reads as settled.
 .param t_up={max(max(t_enable, t_vdd+vdd_ramp), t_vddd+vddd_ramp)}
 .param t_dip={t_up+30u}
 .param t_open={vdd_dip < vdd ? t_dip+7u : t_up}

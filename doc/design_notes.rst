@@ -1614,7 +1614,8 @@ window. A 5 us dip of VDD to 1 V with EN high already recovered (1.81 to 3.88 us
 
 Attempt 1. A 0.5 pF MIM from sense to VSS holds it near VSS while VDD ramps, and a NOR
 with wider pfets and a long sense nfet moves its threshold to about 2.4 V at ss_cold, above
-what sense keeps after a dip deep enough to stop the core. At ss_cold sense was 0.12 V when
+what sense keeps after a dip deep enough to stop the core (``sim startup`` at the five
+corners on commit 24535ad with these two changes to cells/bias.sp). At ss_cold sense was 0.12 V when
 VDD reached 1.85 V in the 1 us ramp, the kick followed VDD and the core conducted
 before VDD was up (0.16 V on its resistor at 2.76 V of VDD). Both ramps, and dips to 1.0,
 1.5, 2.0, 2.5 and 3.0 V, settled within 4.4 us at the five corners. VDDD ramped last with EN tied to it did not: 38.1 us at tt and fs_cold
@@ -1645,13 +1646,15 @@ EN5 rises. ``sim startup`` at the five corners on the circuit of commit dc6ac43:
 
 In the 500 us ramp the core starts at about 2 V of VDD and every node tracks VDD, so each
 is within 2 % when VDD arrives. Dips to 1.5, 2.0, 2.5 and 3.0 V for 5 us, and to 1.0 and
-2.0 V for 200 us, settled within 3.6 us at the five corners (scratch copies of the dip deck).
+2.0 V for 200 us, settled within 3.6 us at the five corners (scratch copies of the dip deck
+of that run).
 In a dip to 1 V at ss_cold the core stops, nref holds 0.68 V on its capacitor and sense
 follows VDD down to 1.02 V, so the kick fires on the way back and the core conducts again
 at 3.1 V of VDD, before VDD is back. At 2 V the core keeps running (0.062 V on its resistor against 0.076 V), and the
 kick fires partly (0.92 V) while Xpsense recharges sense, which takes 3 us. At the four
-corner crossings (``make crossings`` conditions, with the start-up orders of the rows) the
-worst was 5.88 us, fast and hot with the passives high, supplies first.
+corner crossings (``signoff sim benches/crossings.toml startup`` at the four crossing
+corners on the circuit of commit dc6ac43, with the start-up orders of the rows) the worst
+was 5.88 us, fast and hot with the passives high, supplies first.
 
 The unchanged order got faster at ss_cold, 4.35 against 6.06 us. The kick now lasts until
 Xpsense has charged 0.5 pF, so the core overshoots further (0.41 V on its resistor against
@@ -1667,3 +1670,11 @@ Xpsense, whose gate is pref. The mismatch rows moved because the new devices cha
 fixed-seed draws of every device netlisted after the bias cell: residual sigma 0.555 %
 against 0.627 %, FPN reduction 12.0 to 14.2 against 13.7 to 15.3, and the spread row -6.16
 to +5.39 nA at tt and -7.15 to +4.41 nA at ff_hot, with the same 1.9 to 2.0 nA of sigma.
+
+make crossings could not build the channel
+------------------------------------------
+
+benches/crossings.toml listed every cell but bias_filter, which was added after the
+crossings were last run, so every channel deck there stopped with "unknown subckt
+bias_filter" (``signoff sim benches/crossings.toml startup`` on commit dc6ac43's circuit).
+The configuration now lists it, and the start-up runs at the crossings above come from it.
