@@ -7,8 +7,8 @@ vref_source REFS 0 0.6
 rref_source REFS VREF 1k
 
 * detector on DET; above 1 uA the keep-alive joins, as while integrating a large current
-* The 1:5 mirror's trickle returns about 5 nA to XIN, so at 20 nA the mirror
-* carries a little less, which the bench prints.
+* The 1:5 mirror returns a fifth of its 75 nA trickle to XIN, so at 20 nA the
+* mirror carries about half, which the bench prints.
 .param mirror_current=20n
 rdetector DET DRET 1meg
 vdetector_return DRET 0 0.6

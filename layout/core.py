@@ -347,15 +347,15 @@ def mirror_1to5():
     d.wire("m2", [(gate_right, rows[0] + unit_l / 2), (g_at[0], rows[0] + unit_l / 2), g_at], 0.3)
 
     # trickle sink
-    sink = d.mos("n", 36.5, 2.0, 2.0, 4.0, gate="right")
-    sink_cascode = d.mos("n", 36.5, 10.88, 2.0, 2.0, gate="right")
-    d.rect("m1", 36.5, sink["top"].bottom, 38.5, sink_cascode["bottom"].top)
-    vss = d.tap("p", 36.5, 0.9, 38.5, 1.31)
-    d.rect("m1", 36.5, vss.bottom, 38.5, sink["bottom"].top)
+    sink = d.mos("n", 36.5, 2.0, 3.0, 4.0, gate="right")
+    sink_cascode = d.mos("n", 36.5, 10.88, 3.0, 2.0, gate="right")
+    d.rect("m1", 36.5, sink["top"].bottom, 39.5, sink_cascode["bottom"].top)
+    vss = d.tap("p", 36.5, 0.9, 39.5, 1.31)
+    d.rect("m1", 36.5, vss.bottom, 39.5, sink["bottom"].top)
 
     # SUBOUT: resistor, cascode gates and trickle cascode
     s_at = (subout_end.center().x, subout_end.center().y)
-    drain_at = (37.5, sink_cascode["top"].center().y)
+    drain_at = (38.0, sink_cascode["top"].center().y)
     route_y = 38.9
     d.via(*s_at, "m1", "m2")
     d.via(*drain_at, "m1", "m2")
@@ -372,7 +372,7 @@ def mirror_1to5():
 
     # ports
     d.label("VDD", "m1", 10.0, 0.2)
-    d.label("VSS", "m1", 37.5, 1.1)
+    d.label("VSS", "m1", 38.0, 1.1)
     d.label("SUBOUT", "m1", subout_x, row_a + casc_l + 0.6)
     d.label("XIN", "m1", 31.2, row_a - 0.145)
     d.label("NB", "m1", *(sink["gate"].center().x, sink["gate"].center().y))

@@ -19,7 +19,7 @@ FPN_PIXELS = 16
 FPN_NONUNIFORMITY = 0.08
 FPN_SEED = 20261221
 KEEPALIVE = 75e-9
-TRICKLE_SHARE = 10e-9
+TRICKLE_SHARE = 15e-9
 
 # frame 2 of the memorise block: h0 at 35 us
 H9 = 39.5e-6
