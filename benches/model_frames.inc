@@ -3,6 +3,7 @@
 * The input stage, memory and return mirror run frames 0 to 2 on the channel's
 * timing from a zero state. The phases come from sources through the channel's
 * shifters, the coarse skim is an ideal current and VINT is held at the reset level.
+* The integrator runs beside them, because its keep-alive copy loads the bias lines.
 
 * supplies from a zero state, as in the channel
 vdd VDD 0 dc {vdd} pwl(0 0 1n {vdd})
@@ -51,6 +52,11 @@ rtestin_open TESTIN 0 1g
 * coarse skim, and the integrator input held at the reset level
 iskim VDD XIN dc {skim_current}
 vint X1 0 0.6
+
+* the integrator in reset on a node of its own at that level, so that its keep-alive
+* copy switches on NB and NC at h0 and h10 as in the channel
+xintegrator VCOPY OUTC VREF VDD 0 VDD 0 KA5 KAB5 NB NC PB PC VDD 0 integrator
+vcopy VCOPY 0 0.6
 
 * wire loads of cells/heskim.sp
 cwire_xin XIN 0 40f

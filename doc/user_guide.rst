@@ -64,7 +64,7 @@ shifters.
        until then, so the memory drain never floats); RST closes and Cint is reset
    * - h9
      - MEM opens after 4.0 us: the memory holds five times the remaining background less the
-       50 nA trickle
+       75 nA trickle
    * - h10
      - SUB and KA close, DUMP rises; the detector signal is expected from here
    * - h11
@@ -119,7 +119,7 @@ simulates their extracted netlists.
      - memory transistor with cascode and shield, 1 pF MIM, CMOS switch with half-size
        dummies, x5 steering, dump diode and SUB switch, and a 400 nA cascode-bias generator
    * - mirror_1to5
-     - five PMOS diode units, one output unit on XIN, 50 nA cascoded trickle
+     - five PMOS diode units, one output unit on XIN, 75 nA cascoded trickle
    * - integrator
      - 3 pF MIM, reset switch, CMOS sample switch onto 300 fF with half-size dummies that two
        local inverters switch after it, PMOS follower in its own well, keep-alive copy on VINT
@@ -280,7 +280,8 @@ parameter at the corner it runs at. Operating points of cmi_mirror, mirror_1to5,
 keep-alive sink and copy, the skim and the memory give the static terms. A memorise block,
 which runs the input stage, memory and return mirror through frames 0 to 2 on ideal phases
 with the skim as an ideal current and VINT held at 0.6 V, gives the memory's gate steps and
-the settling terms. The bench compares the model with frame 2 of the whole channel at
+the settling terms. The integrator runs beside it in reset on a node of its own, because its
+keep-alive copy switches at h0 and h10 on the bias lines that the memorise depends on. The bench compares the model with frame 2 of the whole channel at
 100 nA, 200 nA, 500 nA and 1 uA, with the gain checked by a calibration frame, and prints
 the worst as model.agreement_ratio. For model.fpn_reduction it draws 16 pixels at 300 nA
 with 8 % dark-current nonuniformity from a fixed seed, each with its own mismatch from
