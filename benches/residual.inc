@@ -7,10 +7,15 @@
 * frames before the calibration frame carry the background alone, the calibration
 * frame adds a known signal for the gain
 * With calibrated=0 the last frame carries the background alone too, and the gain is
-* the one expected from the capacitors and the follower.
+* the one expected from the capacitors and the follower. Frame 0 then carries a 200 nA
+* signal from its h10 to its end, which no memorise sees, so that the follower's gain
+* is read over a swing of some 600 mV: once the first memorise settles, frame 0 alone
+* swings a few millivolts and the ratio of OUT to the hold node is lost in the pedestals.
 .param tcal={t_frame0+calibration_frame*t_frame} tcal_end={t_frame0+(calibration_frame+1)*t_frame}
-.param t_edge=50n t_h10=5u calibration={200n*calibrated}
-idetector DET 0 pwl(0 0 1n {background} {tcal+t_h10} {background} {tcal+t_h10+t_edge} {background+calibration}
+.param t_edge=50n t_h10=5u calibration={200n*calibrated} gain_signal={200n*(1-calibrated)}
+idetector DET 0 pwl(0 0 1n {background} {t_frame0+t_h10} {background} {t_frame0+t_h10+t_edge} {background+gain_signal}
++ {t_frame0+t_frame} {background+gain_signal} {t_frame0+t_frame+t_edge} {background}
++ {tcal+t_h10} {background} {tcal+t_h10+t_edge} {background+calibration}
 + {tcal_end} {background+calibration} {tcal_end+t_edge} {background})
 
 * coarse skim at half the background, from a replica settled before the transient
@@ -140,8 +145,8 @@ let background_a = v(bgv)[0]
 * The 5 % tolerance holds the x1 to diode mismatch (1.4 % one sigma) and the
 * spread of that wiring, and catches a calibration frame that does not carry
 * the residual of the frame before it.
-* Without a calibration frame the follower gain is read in frame 0, whose swing
-* carries the whole background.
+* Without a calibration frame the follower gain is read in frame 0 over the swing of
+* its gain signal.
 let gain_frame = calibration_frame
 if calibrated = 0
   let gain_frame = 0
