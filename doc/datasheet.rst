@@ -150,7 +150,7 @@ Min and max are taken over the five corners, and Typ is tt. The corners are tt (
 27 C), ss_cold (slow, 4.5 V, 0 C, resistors and capacitors high), ff_hot (fast, 5.5 V,
 70 C, passives low), sf_cold (fast NMOS, slow PMOS, 4.5 V, 0 C) and fs_cold (slow NMOS, fast
 PMOS, 5.5 V, 0 C). Every figure comes from ``signoff run signoff/heskim.toml`` in the CI run on a clean clone
-of commit dc6ac43.
+of commit 63ca685.
 Every transistor figure was simulated with the drawn core (cmi_mirror, memory and
 mirror_1to5) on its extracted netlist and the other cells as schematics with estimated wire
 loads. Basis names what the specification judges each row on (the extracted core, the
@@ -161,21 +161,23 @@ corners the power bench gave 48.5 to 106.6 uW on commit 8a0ff33 (user guide), wi
 keep-alive, where the channel now has 75 nA.
 
 Two rows of the project's own are missed, and the table gives their figures as run. The
-supply rejection row (at most 1.0 mV) reads up to 3.49 mV at 800 kHz (see Supply
+supply rejection row (at most 1.0 mV) reads up to 3.41 mV at 800 kHz (see Supply
 rejection). The residual spread row, which holds the mean and three sigma of 30 mismatch
-samples at 150 nA within 3 nA, reads -6.16 to +5.39 nA at tt and -7.15 to +4.41 nA at
-ff_hot (sigma 1.9 nA, mean -0.4 and -1.4 nA), so at low backgrounds a channel of an
+samples at 150 nA within 3 nA, reads -6.72 to +4.40 nA at tt and -7.60 to +3.85 nA at
+ff_hot (sigma 1.9 nA, mean -1.2 and -1.9 nA), so at low backgrounds a channel of an
 array can miss the residual limit that the nominal channel meets. The stretch residual row
-(1 % or 1.5 nA) is missed at ss_cold and 100 nA with 0.506 of its limit.
+(1 % or 1.5 nA) is missed at fs_cold and 200 nA with 0.591 of its limit. The residual is
+also held at slow transistors, 4.5 V and 70 C with the passives high, at 100 and 110 nA,
+a crossing of the supply and temperature ranges that the five corners leave out.
 
 .. include:: electrical.rst
 
 The input loop carries its least current while the channel memorises, with the keep-alive
-off. At 100 nA of background MIN then carries 38.5 (ff_hot) to 42.2 nA (ss_cold) at h9
-(residual bench at the five corners, commits f4716f3 and cd01af7). A row of the project's
-own holds the loop there, with 45 nA on DET and the keep-alive off, which leaves 33 to 38 nA
-in MIN. Its phase margin is 74.1 degrees at worst (ff_hot) and up to 103.4 degrees with the
-TEST connection (the electrical table).
+off. At 100 nA of background MIN then carries 32.1 (ff_hot) to 38.6 nA (ss_cold) at h9
+(residual bench in the same CI run). A row of the project's own holds the loop there, with
+45 nA on DET and the keep-alive off, which leaves 27.4 to 33.8 nA in MIN. Its phase margin
+is 76.4 degrees at worst (ff_hot) and up to 105.2 degrees with the TEST connection (the
+electrical table).
 
 The FPN reduction row divides the FPN without suppression by the FPN with it, across 16
 pixels at 300 nA with 8 % dark-current nonuniformity (24 nA rms). The FPN without
@@ -193,37 +195,37 @@ alone the reduction is lower (model.fpn_reduction_dark, which no row holds):
      - Reduction against 24 nA
    * - tt
      - 27.86
-     - 2.07
-     - 13.47
-     - 11.60
+     - 2.02
+     - 13.79
+     - 11.87
    * - ss_cold
      - 27.82
-     - 2.03
-     - 13.73
-     - 11.85
+     - 1.97
+     - 14.09
+     - 12.16
    * - ff_hot
      - 27.91
-     - 2.24
-     - 12.43
-     - 10.69
+     - 2.21
+     - 12.62
+     - 10.85
    * - sf_cold
      - 27.77
-     - 1.96
-     - 14.20
-     - 12.27
+     - 1.91
+     - 14.57
+     - 12.59
    * - fs_cold
      - 28.46
-     - 2.36
-     - 12.05
-     - 10.16
+     - 2.31
+     - 12.30
+     - 10.38
 
-These are the model bench's figures in the CI run on a clean clone of commit dc6ac43. The
+These are the model bench's figures in the CI run on a clean clone of commit 63ca685. The
 model's pixels take their mismatch from the block benches, so the FPN with suppression
 holds the keep-alive sink against its copy but not x1 against its diode, which the
 residual spread row shows on the transistors.
 
 The residual background of frame 2 against the background at the five corners, with the
-coarse skim at half the background (``make datasheet-data`` on commit 9f4f7cc):
+coarse skim at half the background (``make datasheet-data`` on commit e1ccb61):
 
 .. image:: residual.png
 
@@ -242,7 +244,7 @@ of the reset and sample capacitors is added. Every capacitance is the kit's at t
 The row leaves out the background's own shot noise, which the memory samples and holds like
 any other noise of the input current. It is printed apart (term_sampled_shot_mv), and with
 it the channel's output noise is higher. Both are estimates from .noise plus sampled kT/C
-(noise bench in the CI run on a clean clone of commit 9f4f7cc):
+(noise bench in the CI run on a clean clone of commit 63ca685):
 
 .. list-table::
    :header-rows: 1
@@ -256,15 +258,15 @@ it the channel's output noise is higher. Both are estimates from .noise plus sam
      - 1.00
      - 1.37
    * - ss_cold
-     - 0.77
+     - 0.76
      - 0.85
-     - 1.15
+     - 1.14
    * - ff_hot
-     - 1.13
-     - 1.16
-     - 1.62
+     - 1.12
+     - 1.15
+     - 1.61
    * - sf_cold
-     - 0.94
+     - 0.93
      - 1.04
      - 1.40
    * - fs_cold
@@ -281,7 +283,7 @@ Supply rejection
 The memory samples whatever reaches MIN while it memorises, supply ripple among it, and
 holds it through the integration. 10 mV of sine on VDD (VSKIM following VDD, 500 nA of
 background) moves a frame's reading by the amounts below, against 1.0 mV in the project's
-own row, which is open. The figures are from ``make supply-sweep`` on commit dc6ac43, whose
+own row, which is open. The figures are from ``make supply-sweep`` on commit e1ccb61, whose
 100 kHz and 800 kHz points equal those of that commit's CI run.
 
 .. list-table::
@@ -291,34 +293,34 @@ own row, which is open. The figures are from ``make supply-sweep`` on commit dc6
      - tt (mV)
      - ff_hot (mV)
    * - 30 kHz
-     - 0.42
-     - 0.54
+     - 0.43
+     - 0.55
    * - 100 kHz
-     - 0.72
-     - 0.79
+     - 0.70
+     - 0.78
    * - 300 kHz
-     - 2.33
-     - 2.73
+     - 2.42
+     - 2.82
    * - 600 kHz
-     - 2.11
-     - 2.52
-   * - 800 kHz
+     - 2.17
      - 2.65
-     - 3.49
+   * - 800 kHz
+     - 2.59
+     - 3.41
    * - 1 MHz
-     - 2.64
-     - 2.93
+     - 2.59
+     - 2.86
    * - 1.37 MHz
-     - 2.57
-     - 3.12
+     - 2.69
+     - 3.04
    * - 2 MHz
-     - 0.44
-     - 1.61
+     - 0.45
+     - 1.59
    * - 3 MHz
-     - 0.94
-     - 1.15
+     - 0.91
+     - 1.08
 
-The reading moves in proportion to the ripple, so keep the ripple on VDD under 2.8 mV
+The reading moves in proportion to the ripple, so keep the ripple on VDD under 2.9 mV
 between 200 kHz and 1.5 MHz to hold the error under 1 mV, for example with a linear
 regulator or an LC filter after a switching supply.
 
@@ -373,10 +375,10 @@ Write the readings to a CSV file (the user guide gives its columns) and run
 ``python3 tester/readings.py FILE --background NA``. The routine returns the memory error in
 nA and the VDD - VSKIM that removes half of the given background ahead of the memory, and it
 refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading. The removal
-includes the 1:5 mirror's trickle share on XIN (7.9 to 12.5 nA in the test_mode runs on commit 58b53b3), so the
+includes the 1:5 mirror's trickle share on XIN (13.7 to 21.7 nA in the test_mode runs of the CI run on a clean clone of commit 63ca685), so the
 skim itself is set that much under half. In the test_mode bench, with 50 pF of cable on
 TESTIN at every corner, the memory error that the routine reads from OUT agrees with the one
-probed inside the channel to within 0.32 to 0.46 of the larger of 0.5 % of the forced
+probed inside the channel to within 0.43 to 0.50 of the larger of 0.5 % of the forced
 background and 0.5 nA (row test_memory_error in the table above).
 
 Area
@@ -397,10 +399,10 @@ The drawn core is three cells, each DRC clean in KLayout and Magic and matched i
      - 83.96 x 34.38
      - 2886
    * - mirror_1to5
-     - 40.13 x 51.85
-     - 2081
+     - 41.13 x 51.85
+     - 2133
 
-The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI run on a clean clone of commit 9f4f7cc. The
+The areas are CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI run on a clean clone of commit 63ca685. The
 amplifier, input stage, skim, integrator, bias, level shifters and sequencer are not drawn.
 
 .. image:: core_layout.png

@@ -9,6 +9,7 @@ from pathlib import Path
 ROWS = [
     ("residual", "Residual background over its limit", "100 nA to 1 uA, skim at half, frame 2 and 3", "extracted"),
     ("residual_150n", "Residual background over its limit", "150 nA", "extracted"),
+    ("residual_slow_hot", "Residual background over its limit", "slow, 4.5 V, 70 C, passives high, 100 and 110 nA", "extracted"),
     ("residual_sigma", "Residual sigma, share of background", "500 nA, 30 mismatch samples", "schematic"),
     ("nonlinearity", "Nonlinearity, share of full scale", "0 to 500 nA signal, 4.5 V", "schematic"),
     ("function", "Signal error against 50 nA without skim", "500 nA over 100 nA, 500 nA, 1 uA", "schematic"),

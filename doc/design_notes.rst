@@ -1678,3 +1678,173 @@ benches/crossings.toml listed every cell but bias_filter, which was added after 
 crossings were last run, so every channel deck there stopped with "unknown subckt
 bias_filter" (``signoff sim benches/crossings.toml startup`` on commit dc6ac43's circuit).
 The configuration now lists it, and the start-up runs at the crossings above come from it.
+
+Residual at slow transistors and 70 C
+-------------------------------------
+
+The crossing of slow transistors with 4.5 V, 70 C and the passives high lies inside the
+specification's ranges, and none of the five corners reaches it (the crossings above ran
+block benches only). There the residual deck missed: frames 2 and 3 read 3.32 and 3.22 nA at
+100 nA (1.11 and 1.07 of the limit, four invalid frames) and 3.40 and 3.27 nA at 110 nA
+(``signoff sim signoff/heskim.toml residual --corner ss_cold --at temp=70 --at
+background=100n,110n`` on commit d30cd85). Row residual_slow_hot holds that crossing.
+
+The deck of the 100 nA run was rerun with 0 V sources on the ports of cmi_mirror (x1 and
+x5), of the memory (SUBOUT) and of the 1:5 output, and with the memory transistor's current
+and gate saved. Frame 2, in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - 1:5 output
+     - MIN
+     - x1
+     - x5
+     - Memory
+   * - h0, integration end
+     - 49.96
+     - 79.36
+     - 79.39
+     - 396.9
+     - 206.4
+   * - h1 + 0.75 us
+     - 16.31
+     - 32.63
+     - 42.57
+     - 213.1
+     - 227.2
+   * - h1 + 2 us
+     - 10.13
+     - 36.17
+     - 34.75
+     - 174.0
+     - 186.0
+   * - h9 - 20 ns
+     - 8.82
+     - 40.80
+     - 39.67
+     - 198.1
+     - 191.2
+   * - last 3 us of integration
+     - 47.45
+     - 81.86
+     - 81.89
+     - 409.4
+     - 193.9
+
+When SUB opens at h0 the 1:5 gate relaxes on the trickle alone, with a time constant near
+0.7 us, so the return into XIN still carried 7.5 nA above its memorise level 0.75 us into
+memorise. MIN dipped to 32.6 nA and climbed to 40.8 nA by h9, x5 followed it through the
+pole on ND and undershot to 174 nA, and the memory followed x5 through its 1 pF: at h9 x5
+was 198 nA against five times MIN (204 nA), and the memory 191 nA with its gate rising
+5.3 mV/us. It held 194 nA through the integration against the 204 nA that returns the
+background (five times the 49.6 nA that the skim leaves, less five times the 8.82 nA
+memorise return), so the 1:5 output returned about 2 nA too little, and MIN carried 2.4 nA above the keep-alive at the end of the integration. A further 1.2 nA came from
+x1 running above its final level in the first microsecond after h12, because the keep-alive
+switch closing at h10 lifts NC by 112 mV and NB by 52 mV (the sinks' nodes fall to VSS while
+KA is open), which pulls XIN down 65 mV. At SUB open the memory passed 0.015 nA at SUBOUT at
+h9, so leakage takes no part. At ss_cold (0 C) the same probe read 1.52 nA, with the memory 6.3 nA short
+instead of 10.1 nA and x1 0.64 nA instead of 1.16 nA above its final level after h12: each
+of these lags is a transconductance over a capacitance, and each is longer at 70 C.
+
+Changes screened on the drawn core of commit d30cd85 (device lines changed in copies of
+the runs' netlists), frame 2 and frame 3 in nA, against the fast corner at 150 nA, where the
+residual is most negative:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - slow, 70 C, 100 nA
+     - ff_hot, 150 nA
+     - Other effect
+   * - none
+     - 3.32, 3.22
+     - -2.02, -1.94
+     -
+   * - memory transistor w=20 l=10
+     - 2.25, 2.09
+     - -3.05, -2.92
+     - ff_hot at 150 nA missed (1.02 of the limit), -6.19 nA at 1 uA, from the larger transconductance behind the hold step
+   * - capacitor on ND at 0.75 of its area
+     - 2.59, 2.43
+     - -2.30, -2.25
+     - supply rejection 3.91 mV at ff_hot and 800 kHz
+   * - amplifier's compensation capacitor at 1.6 pF
+     - 3.70, 3.56
+     - -2.41, -2.34
+     -
+   * - NB and NC held by ideal sources
+     - 3.05, 2.92
+     - not run
+     - x1 settled by h12, but the memory held 190 nA
+   * - trickle 62.5 nA
+     - 2.30, 2.30
+     - -2.31, -2.24
+     -
+   * - trickle 75 nA
+     - 1.36, 1.43
+     - -2.49, -2.41
+     -
+   * - trickle 100 nA
+     - -0.63, -0.54
+     - -2.66, -2.65
+     -
+
+The trickle sink and its cascode are now three units wide, 75 nA. The 1:5 gate relaxes
+in half the time, MIN is within 0.15 nA of its memorise level by h9, and the memory held 178
+nA against 183 nA. Frames 2 and 3 read 1.36 and 1.43 nA at 100 nA and 1.68 and 1.72 nA at
+110 nA, 0.45 to 0.57 of the limit, with one invalid frame (the same command on the circuit
+of commit a822fc4). The memory and x5 settle closer to their static values everywhere, so the residual
+moves down at the fast corners, where the x5 ratio and the hold step make the memory hold
+more than x5 delivers: -0.46 nA at ff_hot and 150 nA, -0.74 nA at tt. The spread at 150 nA moves
+the same way: -6.72 to +4.40 nA at tt and -7.60 to +3.85 nA at ff_hot, against -6.12 to
++5.36 and -7.27 to +4.49 nA on the circuit of commit d30cd85, both with the sigma bench of
+commit 63ca685 (next note). Supply rejection at ff_hot and 800 kHz reads 3.41 mV against
+3.49 mV, and the mirror loop's phase margin moved by under one degree (``signoff sim``
+supply and mirror_loop on the previous core's netlists with the two device lines changed).
+
+In the CI run on a clean clone of commit 63ca685 row residual_slow_hot reads 0.453 to 0.573.
+The residual row's worst point is now fs_cold at 200 nA, 0.591 against 0.506 at ss_cold and
+100 nA before, and the 150 nA row's ff_hot, 0.828 against 0.675, because the fast corners
+moved down; the stretch row, which gates nothing, misses by that 0.591. Residual sigma reads
+0.492 to 0.566 %, the FPN reduction 12.3 to 14.6, the memorise loop's phase margin 76.4
+degrees at worst against 74.1, with 27.4 to 33.8 nA in MIN, and TEST memory error 0.43 to
+0.50 of its limit. The trickle loads NB a little more, and the start-up rows read 4.39 us at
+worst against 4.35 us.
+
+Model agreement lost with the larger trickle
+--------------------------------------------
+
+In the CI run on a clean clone of commit a822fc4, the first with the 75 nA trickle, the
+model_agreement row failed at fs_cold (1.247) and ff_hot (1.035), both at 100 nA, where the
+transistors read -1.27 and -0.75 nA and the model -0.65 and -0.23 nA. The model's residual
+comes down to the memorise block's x1 over integration less the keep-alive copy, so the gap
+lay in that block. At fs_cold and 100 nA its memory held 179.15 nA against 182.78 nA in the
+channel, with its gate 1.4 mV lower at h9 (the block's frames deck and the channel's
+residual deck, both rerun with the memory's ports saved). The block held VINT at 0.6 V and
+had no integrator, so at h0 and h10 only the keep-alive sink switched on NB and NC. In the
+channel the copy on VINT switches on the same edges, and the nodes of both, which fall to
+VSS while KA is open, kick NC by about 110 mV and NB by about 50 mV when KA closes. With the
+copy's switch held closed in the channel's deck its memory held 179.21 nA, the block's
+figure. The same gap was 2.4 nA with the 50 nA trickle (204.19 against 206.58 nA), which
+the 0.659 of the earlier CI run held. The memorise block now runs the integrator in reset
+on a node of its own, and the row reads 0.089 to 0.512 at the five corners (``signoff sim
+signoff/heskim.toml model`` on commit e1ccb61).
+
+Sigma bench lost its gain when frame 0 settled
+----------------------------------------------
+
+The sigma bench reads frame 2 with the gain expected from the capacitors and the follower,
+and it took the follower's gain as the ratio of OUT to the hold node over frame 0, because
+frame 0, the first after enable, was taken to carry most of the background. With the 75 nA
+trickle the first memorise settles, and frame 0 swung a few millivolts. In the CI run on a
+clean clone of commit e1ccb61 the ratio read -3.45 to +3.54 over the 30 runs at ff_hot and
+150 nA, and -44.6 to 1.11 at sf_cold and 500 nA; sample 10 at sf_cold read 2.48 % of its
+background with a ratio of 0.398, where 1.03 and 1.07 % were read before. A first estimate
+of the spread with the larger trickle (-6.80 to +3.29 nA at ff_hot) came from runs with the
+same fault and is void. Frame 0 now carries a 200 nA signal from its h10 to its end, which no
+memorise sees, so the ratio is read over 550 to 790 mV of swing: 0.993 to 0.994 (``signoff
+sim signoff/heskim.toml sigma --corner ff_hot,sf_cold --samples 6`` on commit 63ca685). The
+residual bench is not touched, because its calibration frame gives its gain.

@@ -532,3 +532,8 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
      - high
      - Sense capacitor to VSS; kick disabled from EN5 alone.
      - Start-up rows for four orders: 4.35 us worst (CI run of commit dc6ac43).
+   * - N31
+     - Residual missed at slow transistors, 4.5 V and 70 C: the memory trailed x5 at h9.
+     - medium
+     - 75 nA trickle; the model's memorise block runs the integrator.
+     - Row residual_slow_hot: 0.45 to 0.57 (CI run of commit 63ca685).

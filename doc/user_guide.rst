@@ -177,7 +177,8 @@ Testbenches
    * - sigma
      - residual_pct, residual_na and the residual's terms
      - three frames at 500 nA (or the background of the row), frame 2 read with the gain
-       expected from the capacitors and the follower, one mismatch sample a run
+       expected from the capacitors and the follower, whose gain is read over a 200 nA signal
+       in frame 0, one mismatch sample a run
    * - linearity
      - nonlinearity_pct
      - 0 to 500 nA of signal over 500 nA in six frames, at 4.5 V
@@ -345,7 +346,7 @@ Frames 2 to 5 can be repeated and averaged, and more SUB-open settings can be ad
 the readings to one CSV file and run ``python3 tester/readings.py FILE --background NA``. It
 prints the memory error in nA and the VDD - VSKIM that removes half of the given background
 ahead of the memory. That removal is the skim plus the 1:5 mirror's trickle share on XIN
-(7.9 to 12.5 nA in the test_mode runs on commit 58b53b3), so the skim itself is set that much under half. The
+(13.7 to 21.7 nA in the test_mode runs of the CI run on a clean clone of commit 63ca685), so the skim itself is set that much under half. The
 routine refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading with
 an error and returns nothing.
 
@@ -415,11 +416,11 @@ joined on a short bar under the switch so that no signal track runs beside it.
      - 83.96 x 34.38
      - 2886
    * - mirror_1to5
-     - 40.13 x 51.85
-     - 2081
+     - 41.13 x 51.85
+     - 2133
 
 The areas are the figures CELL.area_um2 of ``signoff run signoff/heskim_core.toml`` in the CI
-run on a clean clone of commit 9f4f7cc.
+run on a clean clone of commit 63ca685.
 
 .. image:: core_layout.png
 
@@ -458,7 +459,7 @@ touches them.
      - 42
    * - residual
      - 20
-     - 25
+     - 27
      - cd01af7
      - 27
    * - sigma
@@ -554,18 +555,20 @@ touches them.
 
 The core configuration, ``signoff run signoff/heskim_core.toml`` with its DRC, LVS,
 extraction, block rows and two faults, takes 26 s of CPU in all (commit b77b128). The whole
-of ``.ci/run`` on a clean clone of commit dc6ac43 took 154 CPU-minutes on 8 cores (24 min
-50 s), against 73 CPU-minutes (11 min 47 s) for commit 9f4f7cc in an earlier session. The
-start-up bench's 25 runs took about 8 of those minutes. One residual run and two sigma runs
-took the same CPU time on commits 20ca387 and dc6ac43 side by side on the machine of that
-run (31 and 42 s), one and a half to two times the table's figures, so that machine was
-slower; with eight runs at once the benches take more CPU again. The 210 mismatch runs of the sigma and spread rows take about half of it, and
+of ``.ci/run`` on a clean clone of commit 63ca685 took 139 CPU-minutes on 8 cores (21 min
+25 s), against 154 CPU-minutes (24 min 50 s) for commit dc6ac43 on the same day and 73
+CPU-minutes (11 min 47 s) for commit 9f4f7cc in an earlier session. The start-up bench's
+25 runs took about 8 of those minutes. One residual run and two sigma runs took the same
+CPU time on commits 20ca387 and dc6ac43 side by side on the machine of the dc6ac43 run (31
+and 42 s), one and a half to two times the table's figures, so that machine was slower;
+with eight runs at once the benches take more CPU again. The 210 mismatch runs of the sigma and spread rows take about half of it, and
 the model bench, which a planted fault runs a second time at every corner, about a fifth.
 The supply bench was timed on commit 9906f34 with the machine partly loaded, and the
-start-up bench's runs on commit dc6ac43 as ngspice alone, six at once. The sigma bench runs three frames that carry
-the background alone and reads frame 2 with the gain expected from the capacitors and the
-follower, because across the 150 runs of the CI run of commit b2c3fdd a calibration frame's
-gain was within -1.9 and +1.3 % of it; that frame took a fifth of the row's time. The bias
+start-up bench's runs on commit dc6ac43 as ngspice alone, six at once. The sigma bench runs three frames and
+reads frame 2 with the gain expected from the capacitors and the follower, because across
+the 150 runs of the CI run of commit b2c3fdd a calibration frame's gain was within -1.9 and
++1.3 % of it; that frame took a fifth of the row's time. Frames 1 and 2 carry the background
+alone, and frame 0 a 200 nA signal over which the follower's gain is read (design notes). The bias
 bench steps its DC sweep by 50 nA, because under signoff's ngspice settings every DC point
 falls back on gmin stepping. ngspice's KLU solver was tried on the residual bench and is not
 used: its time step collapsed near 7.5 us, where the cosimulated sequencer fell behind, and
