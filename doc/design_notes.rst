@@ -1822,11 +1822,13 @@ model_agreement row failed at fs_cold (1.247) and ff_hot (1.035), both at 100 nA
 transistors read -1.27 and -0.75 nA and the model -0.65 and -0.23 nA. The model's residual
 comes down to the memorise block's x1 over integration less the keep-alive copy, so the gap
 lay in that block. At fs_cold and 100 nA its memory held 179.15 nA against 182.78 nA in the
-channel, with its gate 1.4 mV lower at h9 (the block's frames deck and the channel's
-residual deck, both rerun with the memory's ports saved). The block held VINT at 0.6 V and
+channel, with its gate 1.4 mV lower at h9 (the block's frames deck of the model run at
+fs_cold on commit a822fc4, and the channel's residual deck on the previous core's netlists
+with the trickle's two device lines changed, both rerun with the memory's ports saved). The block held VINT at 0.6 V and
 had no integrator, so at h0 and h10 only the keep-alive sink switched on NB and NC. In the
 channel the copy on VINT switches on the same edges, and the nodes of both, which fall to
-VSS while KA is open, kick NC by about 110 mV and NB by about 50 mV when KA closes. With the
+VSS while KA is open, kick NC and NB when KA closes (by 112 and 52 mV in the probe of the
+previous note). With the
 copy's switch held closed in the channel's deck its memory held 179.21 nA, the block's
 figure. The same gap was 2.4 nA with the 50 nA trickle (204.19 against 206.58 nA), which
 the 0.659 of the earlier CI run held. The memorise block now runs the integrator in reset
@@ -1842,7 +1844,8 @@ frame 0, the first after enable, was taken to carry most of the background. With
 trickle the first memorise settles, and frame 0 swung a few millivolts. In the CI run on a
 clean clone of commit e1ccb61 the ratio read -3.45 to +3.54 over the 30 runs at ff_hot and
 150 nA, and -44.6 to 1.11 at sf_cold and 500 nA; sample 10 at sf_cold read 2.48 % of its
-background with a ratio of 0.398, where 1.03 and 1.07 % were read before. A first estimate
+background with a ratio of 0.398, against 1.07 % with a ratio of 1.03 on the circuit of
+commit d30cd85. A first estimate
 of the spread with the larger trickle (-6.80 to +3.29 nA at ff_hot) came from runs with the
 same fault and is void. Frame 0 now carries a 200 nA signal from its h10 to its end, which no
 memorise sees, so the ratio is read over 550 to 790 mV of swing: 0.993 to 0.994 (``signoff
