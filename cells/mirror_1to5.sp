@@ -29,7 +29,7 @@ xc5 K5 SUBOUT A5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 
 xs5 XIN NC K5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ holds K5 near 2 V
 
 * trickle sink
-xts T NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.5 as=1.5 pd=7 ps=7 $ three unit sinks, 75 nA, so the 1:5 gate relaxes within about 0.5 us of SUB opening and the memory has caught up with x5 by h9 at 70 C on slow transistors
+xts T NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=1.5 as=1.5 pd=7 ps=7 $ three unit sinks, 75 nA, so the 1:5 output settles early in memorise and the memory trails x5 little at h9, even on slow transistors at 70 C
 xtc SUBOUT NC T VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=1.5 as=1.5 pd=7 ps=7 $ cascode at the units' current density
 
 * wiring

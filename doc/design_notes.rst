@@ -1798,7 +1798,7 @@ nA against 183 nA. Frames 2 and 3 read 1.36 and 1.43 nA at 100 nA and 1.68 and 1
 110 nA, 0.45 to 0.57 of the limit, with one invalid frame (the same command on the circuit
 of commit a822fc4). The memory and x5 settle closer to their static values everywhere, so the residual
 moves down at the fast corners, where the x5 ratio and the hold step make the memory hold
-more than x5 delivers: -0.46 nA at ff_hot and 150 nA, -0.74 nA at tt. The spread at 150 nA moves
+more than x5 delivers: -0.46 nA at ff_hot and 150 nA, -0.74 nA at tt (the screening runs above). The spread at 150 nA moves
 the same way: -6.72 to +4.40 nA at tt and -7.60 to +3.85 nA at ff_hot, against -6.12 to
 +5.36 and -7.27 to +4.49 nA on the circuit of commit d30cd85, both with the sigma bench of
 commit 63ca685 (next note). Supply rejection at ff_hot and 800 kHz reads 3.41 mV against
@@ -1850,4 +1850,8 @@ of the spread with the larger trickle (-6.80 to +3.29 nA at ff_hot) came from ru
 same fault and is void. Frame 0 now carries a 200 nA signal from its h10 to its end, which no
 memorise sees, so the ratio is read over 550 to 790 mV of swing: 0.993 to 0.994 (``signoff
 sim signoff/heskim.toml sigma --corner ff_hot,sf_cold --samples 6`` on commit 63ca685). The
-residual bench is not touched, because its calibration frame gives its gain.
+residual bench is not touched, because its calibration frame gives its gain; there the gain
+expected from the capacitors and the follower, read over the calibration frame's 200 nA, is
+-1.0 to 0.0 % off the calibrated gain over the 27 residual runs of the CI run on a clean
+clone of commit ec6650e, and the sigma bench's follower gain reads 0.989 to 0.994 over its 210
+runs there.

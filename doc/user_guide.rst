@@ -523,10 +523,10 @@ touches them.
      - cd01af7
      - 32
    * - model
-     - 98
+     - 153
      - 10 (5 and 5 for its fault)
-     - cd01af7
-     - 124
+     - 317c125
+     - -
    * - sequencer
      - 2
      - 2 (1 and 1 for its fault)
@@ -563,7 +563,7 @@ CPU time on commits 20ca387 and dc6ac43 side by side on the machine of the dc6ac
 and 42 s), one and a half to two times the table's figures, so that machine was slower;
 with eight runs at once the benches take more CPU again. The 210 mismatch runs of the sigma and spread rows take about half of it, and
 the model bench, which a planted fault runs a second time at every corner, about a fifth.
-The supply bench was timed on commit 9906f34 with the machine partly loaded, and the
+The model bench was timed on commit 317c125 beside the same bench on commit d30cd85 (143 s), so the integrator that its memorise block now runs adds about 10 s; the two ran side by side on the same machine, slower than that of the table's other figures. The supply bench was timed on commit 9906f34 with the machine partly loaded, and the
 start-up bench's runs on commit dc6ac43 as ngspice alone, six at once. The sigma bench runs three frames and
 reads frame 2 with the gain expected from the capacitors and the follower, because across
 the 150 runs of the CI run of commit b2c3fdd a calibration frame's gain was within -1.9 and
