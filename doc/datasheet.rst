@@ -9,8 +9,8 @@ A self-cascode PMOS source set by VSKIM supplies about half of it, and a current
 stores five times the rest and returns one fifth of it through a cascode 1:5 mirror while
 the channel integrates. The residual background stays within 2 % of a 1 uA background, or
 3 nA, over the corners and without trim. An on-chip sequencer runs the frame from a 1 MHz
-clock, and a TEST mode lets a production tester measure each channel's memory error and set
-its coarse skim.
+clock, and a TEST mode lets a production tester set each channel's coarse skim and read a
+memory error through the TEST path.
 
 Pins
 ----
@@ -171,6 +171,10 @@ also held at slow transistors, 4.5 V and 70 C with the passives high, at 100 and
 a crossing of the supply and temperature ranges that the five corners leave out.
 
 .. include:: electrical.rst
+
+The nonlinearity row is read at 500 nA of background only, from single points of OUT, with
+the linearity bench's largest time step of 100 ns, at which the figure has not converged.
+The row is met within its 0.3 % of full scale, but its figure is not a worst case.
 
 The input loop carries its least current while the channel memorises, with the keep-alive
 off. At 100 nA of background MIN then carries 32.1 (ff_hot) to 38.6 nA (ss_cold) at h9
@@ -375,11 +379,18 @@ Write the readings to a CSV file (the user guide gives its columns) and run
 ``python3 tester/readings.py FILE --background NA``. The routine returns the memory error in
 nA and the VDD - VSKIM that removes half of the given background ahead of the memory, and it
 refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading. The removal
-includes the 1:5 mirror's trickle share on XIN (13.7 to 21.7 nA in the test_mode runs of the CI run on a clean clone of commit 63ca685), so the
-skim itself is set that much under half. In the test_mode bench, with 50 pF of cable on
-TESTIN at every corner, the memory error that the routine reads from OUT agrees with the one
-probed inside the channel to within 0.43 to 0.50 of the larger of 0.5 % of the forced
-background and 0.5 nA (row test_memory_error in the table above).
+includes the 1:5 mirror's trickle share on XIN (13.7 to 21.7 nA in the test_mode runs of the
+CI run on a clean clone of commit 63ca685), so the skim itself is set that much under half.
+In the test_mode bench, with 50 pF of cable on TESTIN at every corner, the memory error that
+the routine reads from OUT agrees with the one probed at XIN in the same TEST frame to within
+0.43 to 0.50 of the larger of 0.5 % of the forced background and 0.5 nA (row
+test_memory_error in the table above).
+
+The memory error read in TEST mode holds a systematic part from the TEST path, which the
+probe at XIN holds too. The forced current through 0.5 MOhm, with the 1 MOhm shunt beside
+it, follows XIN wherever XIN sits differently between memorise and integration, and that
+part changes with the forced level. The reading is therefore not the channel's residual in
+normal frames, and it is not to be held to the residual limit.
 
 Area
 ----

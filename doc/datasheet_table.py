@@ -11,7 +11,7 @@ ROWS = [
     ("residual_150n", "Residual background over its limit", "150 nA", "extracted"),
     ("residual_slow_hot", "Residual background over its limit", "slow, 4.5 V, 70 C, passives high, 100 and 110 nA", "extracted"),
     ("residual_sigma", "Residual sigma, share of background", "500 nA, 30 mismatch samples", "schematic"),
-    ("nonlinearity", "Nonlinearity, share of full scale", "0 to 500 nA signal, 4.5 V", "schematic"),
+    ("nonlinearity", "Nonlinearity, share of full scale", "0 to 500 nA signal over a 500 nA background, 4.5 V", "schematic"),
     ("function", "Signal error against 50 nA without skim", "500 nA over 100 nA, 500 nA, 1 uA", "schematic"),
     ("integrator_range", "Linear output range", "4.5 V, within 0.3 % of swing", "schematic"),
     ("noise", "Output noise, rms", "500 nA background, 500 nA signal", "schematic"),

@@ -537,3 +537,9 @@ the commit of their run, ``sim BENCH CORNERS`` as above, with the core extracted
      - medium
      - 75 nA trickle; the model's memorise block runs the integrator.
      - Row residual_slow_hot: 0.45 to 0.57 (CI run of commit 63ca685).
+   * - N32
+     - The nonlinearity row named no background, and its 100 ns step leaves it unconverged;
+       the TEST-mode memory error read as the residual.
+     - low
+     - Condition names 500 nA; TEST procedure says what the reading holds.
+     - Datasheet and user guide.

@@ -295,14 +295,15 @@ suppression, which no row holds.
 TEST mode
 ---------
 
-A production tester measures each channel's memory error and its coarse-skim setting in TEST
-mode. With TEST high at a frame start, Sdet opens and TESTIN drives XIN through an on-chip
-0.5 MOhm, with a 1 MOhm to VREF in place of the detector shunt. TESTIN must be driven as a
-voltage from a low-impedance source, because a current forced through 0.5 MOhm and the
-cable's capacitance (50 pF) settles in tens of microseconds. The level V = 0.6 V - I x
-0.5 MOhm sets the forced current (0.35 V for 500 nA), and the tester reads the current it
-draws at each level, so the resistor's spread drops out. Every second TEST frame keeps SUB
-open, so OUT then shows the forced current less everything removed ahead of the memory.
+A production tester sets each channel's coarse skim and reads a memory error through the
+TEST path in TEST mode. With TEST high at a frame start, Sdet opens and TESTIN drives XIN
+through an on-chip 0.5 MOhm, with a 1 MOhm to VREF in place of the detector shunt. TESTIN
+must be driven as a voltage from a low-impedance source, because a current forced through
+0.5 MOhm and the cable's capacitance (50 pF) settles in tens of microseconds. The level V =
+0.6 V - I x 0.5 MOhm sets the forced current (0.35 V for 500 nA), and the tester reads the
+current it draws at each level, so the resistor's spread drops out. Every second TEST frame
+keeps SUB open, so OUT then shows the forced current less everything removed ahead of the
+memory.
 
 Set TEST high before EN rises and count frames from the first frame after EN. In each frame
 that you read, take OUT at the reset level (between h11 and h12) and again after the
@@ -346,9 +347,16 @@ Frames 2 to 5 can be repeated and averaged, and more SUB-open settings can be ad
 the readings to one CSV file and run ``python3 tester/readings.py FILE --background NA``. It
 prints the memory error in nA and the VDD - VSKIM that removes half of the given background
 ahead of the memory. That removal is the skim plus the 1:5 mirror's trickle share on XIN
-(13.7 to 21.7 nA in the test_mode runs of the CI run on a clean clone of commit 63ca685), so the skim itself is set that much under half. The
-routine refuses a missing, repeated, out-of-order, non-numeric or out-of-range reading with
-an error and returns nothing.
+(13.7 to 21.7 nA in the test_mode runs of the CI run on a clean clone of commit 63ca685), so
+the skim itself is set that much under half. The routine refuses a missing, repeated,
+out-of-order, non-numeric or out-of-range reading with an error and returns nothing.
+
+The memory error read in TEST mode holds a systematic part from the TEST path. The forced
+current through 0.5 MOhm, with the 1 MOhm shunt beside it, follows XIN wherever XIN sits
+differently between memorise and integration, and that part changes with the forced level.
+The reading is therefore not the channel's residual in normal frames, and it is not to be
+held to the residual limit. The test_mode bench compares it with the memory error probed at
+XIN in the same TEST frame, which holds the same part.
 
 Lines that start with # and blank lines are skipped. The header must hold exactly these six
 columns, in this order.

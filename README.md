@@ -106,7 +106,7 @@ You put the sequencer through the OpenROAD flow on sky130hd into build/flow, wit
 make flow
 ```
 
-You turn a tester's readings into a memory error and a coarse-skim setting (the user guide gives the file's columns) with:
+You turn a tester's readings into a TEST-mode memory error, which is not the residual of normal frames, and a coarse-skim setting (the user guide gives the file's columns) with:
 
 ```
 python3 tester/readings.py READINGS.csv --background 500
